@@ -1,5 +1,5 @@
 # Measurement tools and the gm/ID tables (included by the top Makefile).
-#   make gmid        regenerate docs/gmid/ (tables, plot, README) in ngspice, tt, 27 C
+#   make gmid        regenerate doc/gmid/ (tables, plot, README) in ngspice, tt, 27 C
 #   make test-tools  pytest cases of tools/settle.py and tools/fft.py
 
 PYTHON ?= python3
@@ -7,7 +7,7 @@ PYTHON ?= python3
 .PHONY: gmid test-tools
 
 gmid:
-	$(PYTHON) tools/gmid.py --out docs/gmid --work build/gmid
+	$(PYTHON) tools/gmid.py --out doc/gmid --work build/gmid
 
 test-tools:
 	$(PYTHON) -m pytest -q tests/test_settle.py tests/test_fft.py

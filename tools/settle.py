@@ -1,119 +1,19 @@
 #!/usr/bin/env python3
-"""0.1% settling time of the differential output step (post-processing of the settle bench).
-
-The settle bench writes `wrdata settle.txt vd` with wr_singlescale and wr_vecnames set:
-one header line (`time vd`), then two columns, time in s and vd = v(outp) - v(outn) in V,
-on ngspice's own (non-uniform) time points.
-
-Definition, for each edge time te given with --edges, and the window W given with --window:
-
-    initial  = mean of vd over [te - 20 ns, te)
-    final    = mean of vd over the last 10% of [te, te + W], i.e. [te + 0.9 W, te + W]
-    step     = final - initial
-    band     = tol * |step|                      (tol = --tol, default 0.001 for 0.1%)
-    t_settle = (last time in [te, te + W] at which |vd - final| > band) - te
-
-Means are time-weighted integrals of the piecewise-linear waveform through the samples, so
-non-uniform time steps weigh correctly. The last band exit is linearly interpolated between
-the last sample outside the band and the next sample (inside it) to the crossing of
-final + band or final - band, whichever side the waveform leaves from.
-
-Printed on stdout: `t_settle_rise_ns` (worst rising edge), `t_settle_fall_ns` (worst falling
-edge), each only when there is such an edge, and `t_settle_ns`, the worst of all edges.
-Diagnostics go to stderr.
-
-The measurement fails (exit status 1, a message on stderr, no figure printed) when:
-- the file is missing or empty, has a line that does not parse as `time value`, or holds a
-  NaN or inf, or its time steps back (equal times are merged, the later sample kept);
-- the edges are not in increasing order, or an edge's window [te, te + W] runs past the
-  next edge (its final value would mix the two steps);
-- the record does not cover [te - 20 ns, te + W] for an edge;
-- |step| is below --min-step (default 0.1 V), or, with --expect V, differs from V by more
-  than 20%;
-- the last band exit lies inside the final averaging window (after te + 0.9 W), or vd
-  drifts by more than half the band across that window (the slope of a straight-line fit
-  over it, times its length): the record is truncated or still moving, so the final value
-  is not known to the band's accuracy. The drift test catches a slow tail that the band
-  test alone misses, because such a tail also drags the final mean along (a 60 ns pole
-  in a 400 ns window stays within the band of its own final mean over the last 40 ns).
-
-A relative FILE is read from $SIGNOFF_DIR when that is set (signoff runs the script from the
-project root with SIGNOFF_DIR set to the run folder), else from the current directory.
-"""
+"""0.1% settling time of the settle bench's differential output step (settle.txt: time vd)."""
 
 import argparse
 import math
-import os
-import re
 import sys
 
 import numpy as np
+
+from wrdata import MeasureError, read_wrdata, resolve
 
 PRE_WINDOW = 20e-9        # s, averaging window before each edge for the initial value
 FINAL_FRACTION = 0.1      # the final value is the mean over the last 10% of the window
 EXPECT_TOL = 0.2          # --expect: |step| within 20% of the expected step
 DRIFT_LIMIT = 0.5         # largest drift across the final window, as a fraction of the band
 FIT_POINTS = 201          # uniform points for the straight-line fit over the final window
-NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
-NONFINITE = re.compile(r"^[+-]?(nan|inf|infinity)$", re.IGNORECASE)
-
-
-class MeasureError(Exception):
-    """The record cannot give a trustworthy figure."""
-
-
-def resolve(path):
-    """A relative path is taken from $SIGNOFF_DIR when it is set, else from the cwd."""
-    base = os.environ.get("SIGNOFF_DIR", "")
-    if base and not os.path.isabs(path):
-        return os.path.join(base, path)
-    return path
-
-
-def read_wrdata(path):
-    """Read an ngspice `wrdata` file of one vector (wr_singlescale, wr_vecnames).
-
-    Returns (t, v) as float arrays. Blank lines are skipped; the first non-blank line may be
-    the `time NAME` header; every other line must be exactly two numbers.
-    """
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    rows = []
-    with open(path, encoding="ascii", errors="replace") as fh:
-        first = True
-        for lineno, line in enumerate(fh, 1):
-            tokens = line.split()
-            if not tokens:
-                continue
-            if any(NONFINITE.match(x) for x in tokens):
-                raise MeasureError(f"{path}:{lineno}: NaN or inf in the data: {line.strip()!r}")
-            numeric = all(NUMBER.match(x) for x in tokens)
-            if first and not numeric:
-                first = False
-                if len(tokens) != 2 or tokens[0].lower() != "time":
-                    raise MeasureError(
-                        f"{path}:{lineno}: header is not 'time NAME': {line.strip()!r}")
-                continue
-            first = False
-            if not numeric or len(tokens) != 2:
-                raise MeasureError(f"{path}:{lineno}: unparsed line: {line.strip()!r}")
-            rows.append((float(tokens[0]), float(tokens[1])))
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: no data (fewer than two samples)")
-    data = np.array(rows)
-    t, v = data[:, 0], data[:, 1]
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError(f"{path}: NaN or inf in the data")
-    # ngspice's wrdata writes a breakpoint's time twice at its printed precision:
-    # samples of equal time are merged (the later kept); a step back in time fails.
-    keep = np.append(np.diff(t) != 0, True)
-    t, v = t[keep], v[keep]
-    bad = np.nonzero(np.diff(t) <= 0)[0]
-    if bad.size:
-        i = bad[0]
-        raise MeasureError(
-            f"{path}: time not strictly increasing at sample {i + 1}: {t[i]!r} then {t[i + 1]!r}")
-    return t, v
 
 
 def piece(t, v, a, b):
@@ -131,7 +31,20 @@ def mean_over(t, v, a, b):
 
 
 def settle_edge(t, v, te, window, tol=1e-3, min_step=0.1, expect=None):
-    """Settling of one edge: returns a dict with t_settle (s), step, initial, final."""
+    """Settling of one edge te in the window W: a dict with t_settle (s), step, initial, final.
+
+        initial  = mean of vd over [te - 20 ns, te)
+        final    = mean of vd over the last 10% of [te, te + W]
+        band     = tol * |final - initial|           (tol 0.001 for 0.1%)
+        t_settle = (last time in [te, te + W] with |vd - final| > band) - te
+
+    Means are time-weighted over the piecewise-linear waveform (ngspice's steps are not
+    uniform); the last band exit is interpolated to the crossing of final +- band. Fails when
+    the record does not cover the window, |step| is below min_step or more than 20% off
+    expect, or the record is truncated or still moving: the last exit lies inside the final
+    averaging window, or vd drifts by more than half the band across it (a straight-line fit;
+    a slow tail drags its own final mean along and passes the band test alone).
+    """
     slack = 1e-6 * window            # the end of the record may be rounded in print
     if t[0] >= te:
         raise MeasureError(f"edge {te:g} s: no samples before the edge")
@@ -191,6 +104,8 @@ def parse_list(text):
 
 
 def main(argv=None):
+    """Prints t_settle_rise_ns and t_settle_fall_ns (worst edge of each sign, where there is
+    one) and t_settle_ns (worst of all); exit 1 with no figure when the record can't give one."""
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("file", help="wrdata file: time vd")
     ap.add_argument("--edges", type=parse_list, required=True,

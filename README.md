@@ -29,9 +29,9 @@ Files: `spice/` one leaf cell a file (core, outstage, cmfb, bias, fbnet, testmux
 the top `spice/alder_drive.spice` (wiring and estimated wire loads) and `spice/seq.spice`
 (the sequencer `rtl/alder_seq.sv` in ngspice through d_cosim/Icarus); `benches/` plain
 ngspice decks; `tools/` the settling and FFT measurements and the gm/ID table generator
-(`docs/gmid/`, generated); `tests/` pytest cases and the sequencer's Icarus bench;
+(`doc/gmid/`, generated); `tests/` pytest cases and the sequencer's Icarus bench;
 `signoff/` the sign-off configuration, the locked limits' copy and `signoff/pending`;
-`docs/failures.md` design failures; `docs/review.md` the review table.
+`doc/failures.md` design failures; `doc/design_review.rst` the review table.
 
 ## Tools the project needs
 
