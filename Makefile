@@ -4,12 +4,15 @@
 #   make test     pytest cases, the sequencer's Icarus bench, `signoff run` whole on each
 #                 configuration in signoff/, then signoff/pending
 #   make tt       every bench once at typical (while designing)
-#   make crossings  the plan's crossings, outside CI (not built yet: signoff/pending)
+#   make crossings  each block's shortest bench at the crossings of the specification's
+#                   ranges (sweeps/crossings.toml), outside CI; recorded in doc/crossings.md
+#   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
+#                   samples (sweeps/mismatch.toml), outside CI; writes doc/mismatch.md
 
 CONFIGS := signoff/alder_drive.toml
 BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup
 
-.PHONY: all run test tt signoff pending
+.PHONY: all run test tt signoff pending crossings mismatch
 all: rtl
 
 include mk/rtl.mk
@@ -23,6 +26,17 @@ tt: rtl
 
 signoff: rtl
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+# Outside CI (tens of minutes): their verdicts are recorded, misses too, not gated.
+crossings: rtl
+	-signoff run sweeps/crossings.toml --out build/signoff/crossings
+	@echo "== table: build/signoff/crossings/spec/table.md (record it in doc/crossings.md)"
+
+MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml` (ss_cold, 20 samples), $(shell date +%F)
+mismatch: rtl
+	-signoff run sweeps/mismatch.toml --out build/signoff/mismatch
+	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch/spec/values.csv \
+	  --run "$(MISMATCH_RUN)" --out doc/mismatch.md
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending

@@ -1,6 +1,6 @@
 # Measurement tools and the gm/ID tables (included by the top Makefile).
 #   make gmid        regenerate doc/gmid/ (tables, plot, README) in ngspice, tt, 27 C
-#   make test-tools  pytest cases of tools/settle.py and tools/fft.py
+#   make test-tools  pytest cases of the measurement tools (tools/settle.py, fft.py, mismatch_table.py)
 
 PYTHON ?= python3
 
@@ -10,4 +10,4 @@ gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid --work build/gmid
 
 test-tools:
-	$(PYTHON) -m pytest -q tests/test_settle.py tests/test_fft.py
+	$(PYTHON) -m pytest -q tests/
