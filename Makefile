@@ -4,6 +4,7 @@
 #   make test     pytest cases, the sequencer's Icarus bench, `signoff run` whole on each
 #                 configuration in signoff/, then signoff/pending
 #   make tt       every bench once at typical (while designing)
+#   make layout   the drawn core, build/layout/core.gds (mk/layout.mk)
 #   make crossings  each block's shortest bench at the crossings of the specification's
 #                   ranges (sweeps/crossings.toml), outside CI; recorded in doc/crossings.md
 #   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
@@ -17,23 +18,24 @@ all: rtl
 
 include mk/rtl.mk
 include mk/tools.mk
+include mk/layout.mk
 
-run: rtl
+run: rtl layout
 	signoff sim signoff/alder_drive.toml main --corner tt
 
-tt: rtl
+tt: rtl layout
 	@for b in $(BENCHES); do signoff sim signoff/alder_drive.toml $$b --corner tt || exit 1; done
 
-signoff: rtl
+signoff: rtl layout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 # Outside CI (tens of minutes): their verdicts are recorded, misses too, not gated.
-crossings: rtl
+crossings: rtl layout
 	-signoff run sweeps/crossings.toml --out build/signoff/crossings
 	@echo "== table: build/signoff/crossings/spec/table.md (record it in doc/crossings.md)"
 
 MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml` (ss_cold, 20 samples), $(shell date +%F)
-mismatch: rtl
+mismatch: rtl layout
 	-signoff run sweeps/mismatch.toml --out build/signoff/mismatch
 	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch/spec/values.csv \
 	  --run "$(MISMATCH_RUN)" --out doc/mismatch.md
