@@ -33,7 +33,6 @@ XOUT vdd 0 xp xn outp outn ibo eni enb outstage
 XCM vdd 0 outp outn vocm cmix ibc eni enb cmfb
 XFB vdd 0 inp inn rip rin vgpx vgnx outp outn fbnet
 XMUX vdd 0 vref12 rip rin vgpx vgnx seln selz selp selm testmux
-XWCORE 0 vgp vgn xp xn outp outn sp sn cmi vcas core_wires
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
 XWCM 0 outp outn cmi ibc eni enb cmfb_wires
 XWBIAS 0 sp sn vcas ibo ibc rdy bias_wires

@@ -14,7 +14,6 @@ XFB VDD VSS INP INN RIP RIN VGP VGN OUTP OUTN fbnet
 XMUX VDD VSS VREF12 RIP RIN VGP VGN SELN SELZ SELP SELM testmux
 XSEQ VDD VSS CLK TEST ENI RDY SELN SELZ SELP SELM DONE seq
 * estimated wire loads (lengths in um from the floorplan, 0.1 fF/um)
-XWCORE VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS core_wires
 XWOUT VSS XP XN OUTP OUTN IBO ENI ENB outstage_wires
 XWCM VSS OUTP OUTN CMI IBC ENI ENB cmfb_wires
 XWBIAS VSS SP SN VCAS IBO IBC RDY bias_wires
@@ -23,19 +22,6 @@ XWMUX VSS VREF12 RIP RIN SELN SELZ SELP SELM testmux_wires
 XWENB VSS EN ENI ENB enbuf_wires
 .ends alder_drive
 
-* core: VGP/VGN 40 um, XP/XN 60 um, outputs 80 um, SP/SN 30 um, CMI 60 um, VCAS 80 um
-.subckt core_wires VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS
-C1 VGP VSS 4f
-C2 VGN VSS 4f
-C3 XP VSS 6f
-C4 XN VSS 6f
-C5 OUTP VSS 8f
-C6 OUTN VSS 8f
-C7 SP VSS 3f
-C8 SN VSS 3f
-C9 CMI VSS 6f
-C10 VCAS VSS 8f
-.ends core_wires
 * outstage: XP/XN 50 um to the output PMOS, outputs 100 um to the pins, bias lines 150 um
 .subckt outstage_wires VSS XP XN OUTP OUTN IBO ENI ENB
 C1 XP VSS 5f
