@@ -256,10 +256,12 @@ def build():
             for i in range(4)]
     t1_hi = band(["SP", "SN"], y_r1 + PAIR_WF + 0.9)
     # -- pair row 2 (gates and drains above): D B A A B D
-    t2_lo = band(["SN", "SP"], t1_hi["SN"] + 2.0)
-    y_r2 = t2_lo["SP"] + 0.9
+    # track order mirrored from row 1 (XM2's nets nearest row 2), so that both sides
+    # see the same stub lengths and neighbours over the two rows
+    t2_lo = band(["SP", "SN"], t1_hi["SN"] + 2.0)
+    y_r2 = t2_lo["SN"] + 0.9
     row2 = [mos(xs_units[i], y_r2, PAIR_WF, PAIR_L, PAIR_NF, implants=False) for i in range(4)]
-    t2_hi = band(["VGP", "VGN", "DP", "DN"], y_r2 + PAIR_WF + 0.15 + BAR + 0.7)
+    t2_hi = band(["VGN", "VGP", "DN", "DP"], y_r2 + PAIR_WF + 0.15 + BAR + 0.7)
     pat2 = ["B", "A", "A", "B"]
     for devs, pat, tg, ts, up in ((row1, pattern, t1_lo, t1_hi, False),
                                   (row2, pat2, t2_hi, t2_lo, True)):
@@ -291,7 +293,7 @@ def build():
 
     # -- cascodes above: D C1 C2 D (C1: XP, VCAS, DP)
     CAS_UW = CAS_NF * CAS_L + (CAS_NF + 1) * SD
-    tc_lo = band(["DP", "DN"], t2_hi["DN"] + 2.0)
+    tc_lo = band(["DP", "DN"], t2_hi["DP"] + 2.0)
     y_c = tc_lo["DN"] + 0.9
     xc = [xmid - GAP / 2 - CAS_UW - GAP - DUM_UW, xmid - GAP / 2 - CAS_UW, xmid + GAP / 2,
           xmid + GAP / 2 + CAS_UW + GAP]
