@@ -281,9 +281,7 @@ def build():
     for yr, flip in ((y_r1, True), (y_r2, False)):
         for xd in (XL, x_dumr):
             dums.append(mos(xd, yr, PAIR_WF, PAIR_L, 2, flip=flip, implants=False))
-    for yr, flip in ((y_r1, True), (y_r2, False)):
-        ylo = yr - 0.15 - BAR - 0.2 if flip else yr - 0.2
-        yhi = yr + PAIR_WF + 0.2 if flip else yr + PAIR_WF + 0.15 + BAR + 0.2
+    for yr in (y_r1, y_r2):       # one implant and one lvtn over each row
         rect("nsdm", XL - 0.125, yr - 0.125, pair_x1 + 0.125, yr + PAIR_WF + 0.125)
         rect("lvtn", XL + SD - 0.18, yr - 0.18, pair_x1 - SD + 0.18, yr + PAIR_WF + 0.18)
     for d in dums:
@@ -338,11 +336,10 @@ def build():
     rl_x0 = xmid - (n_rl * RES_W + (n_rl - 1) * 1.0) / 2
     rl_xs, (rl_hb, rl_ht), rl_y1 = res_row(rl_x0, y_rl, RL_L, n_rl)
     # bottom links: A 1-4 and 5-8 on met2; B 2-3 and 6-7 by met1 jumpers
-    t_rlb = rl_hb - 0.0
     for a, b in ((1, 4), (5, 8)):
         for c in (a, b):
-            via(rl_xs[c], t_rlb, "met1", "met2")
-        track(t_rlb, rl_xs[a], rl_xs[b])
+            via(rl_xs[c], rl_hb, "met1", "met2")
+        track(rl_hb, rl_xs[a], rl_xs[b])
     for a, b in ((2, 3), (6, 7)):
         hwire("met1", rl_xs[a], rl_xs[b], rl_hb, 1.2)
     # top: VDD on 1, 2 (jumper), A link 4-5 (jumper), B link 3-6 (met2), XP on 8, XN on 7
@@ -385,7 +382,7 @@ def build():
             hwire("met1", rz_xs[cols[k]], rz_xs[cols[k + 1]], hy, 1.2)
         ends[side] = (rz_xs[cols[0]], rz_hb, rz_xs[cols[-1]], rz_ht if RZ_N % 2 else rz_hb)
     # CZ: met4 from each top plate to the outer unit's bottom head
-    for side, cx0 in (("P", c1x), ("N", c2x)):
+    for side in ("P", "N"):
         xz, yz = ends[side][0], ends[side][1]
         via(xz, yz, "met1", "met4")
         vwire("met4", xz, y_cc + CC_L - 1.0, yz + 0.25, 0.8)
