@@ -3,7 +3,7 @@ alder-drive core_gain: the gain stage alone, first-stage differential gain at 1 
 * cascodes, split degeneration and loads with bench-side bias, as the plan's section 3
 * sets it at typical. Tails 60 uA a side into SP/SN and 30 uA into CMI from VDD (the
 * injector's share), so the pair carries 45 uA a side; VCAS 1.15 V (bias, typical);
-* the inputs at 0.9 V through 6 kohm a side (about the summing node's resistance,
+* the inputs at 0.9 V through 6.6 kohm a side (the summing node's resistance at tt,
 * Rs + Rin in parallel with Rf); XP/XN loaded by the output stage's PMOS gates (kit
 * pfet_01v8_lvt w=50 l=0.5 nf=10, drains held at 0.9 V); OUTP/OUTN, which reach the CC
 * plates and the starter's gates, held at 0.9 V (the output common mode).
@@ -15,8 +15,8 @@ ITN sn 0 60u
 IINJ vdd cmi 30u
 VIP inp 0 dc 0.9 ac 0.5
 VIN inn 0 dc 0.9 ac 0.5 180
-RIP inp vgp 6k
-RIN inn vgn 6k
+RIP inp vgp 6.6k
+RIN inn vgn 6.6k
 VOP outp 0 0.9
 VON outn 0 0.9
 VDP dlp 0 0.9
