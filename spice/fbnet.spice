@@ -17,11 +17,12 @@ XRI5 INN RI5 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRI6 RI5 RI6 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRI7 RI6 RI7 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRI8 RI7 RIN VSS sky130_fd_pr__res_high_po_0p69 l=4
-* Rf = 8 units in series + five parallel pairs of two units (0.4 unit): 8.4 units,
-* 20.2 kohm tt, ideal ratio 2.057. Centred on the corners' spread of the closed-loop gain
-* (loop-gain error about 3%): 8.5 units gave 1.952 (ss_cold) .. 2.061 (ss_hot), centre
-* 2.006, and a held SAR sample 4% high at tt with the switch's charge injection; 8.4 units
-* move the whole spread down by 1.2% (the plan, section 3 "Gain").
+* Rf = 8 units in series + seven parallel strings of three units (3/7 unit): 8.43 units,
+* 20.3 kohm tt, ideal ratio 2.065. Centred on the driver's own gain spread over the four
+* corners (gain bench, 2026-12-22): 8.4 units gave 1.9958 tt, 1.9844 ss_hot, 1.9937
+* ff_cold, 2.0005 ss_cold (centre 1.9925); 8.43 units move the whole spread up by 0.34%
+* to centre on 2.00 (the plan, section 3 "Gain"). The SAR switch's pedestal is not in it
+* (the design review, R13).
 * OUTN -> VGP side
 XRF1 OUTN RFA1 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF2 RFA1 RFA2 VSS sky130_fd_pr__res_high_po_0p69 l=4
@@ -31,16 +32,27 @@ XRF5 RFA4 RFA5 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF6 RFA5 RFA6 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF7 RFA6 RFA7 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF8 RFA7 RFA8 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP0A RFA8 RFAP0 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP0B RFAP0 RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP1A RFA8 RFAP1 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP1B RFAP1 RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP2A RFA8 RFAP2 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP2B RFAP2 RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP3A RFA8 RFAP3 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP3B RFAP3 RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP4A RFA8 RFAP4 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP4B RFAP4 RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP0A RFA8 RFAP0M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP0B RFAP0M RFAP0N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP0C RFAP0N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP1A RFA8 RFAP1M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP1B RFAP1M RFAP1N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP1C RFAP1N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP2A RFA8 RFAP2M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP2B RFAP2M RFAP2N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP2C RFAP2N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP3A RFA8 RFAP3M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP3B RFAP3M RFAP3N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP3C RFAP3N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP4A RFA8 RFAP4M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP4B RFAP4M RFAP4N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP4C RFAP4N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP5A RFA8 RFAP5M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP5B RFAP5M RFAP5N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP5C RFAP5N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP6A RFA8 RFAP6M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP6B RFAP6M RFAP6N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP6C RFAP6N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
 * OUTP -> VGN side
 XRF11 OUTP RFB1 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF12 RFB1 RFB2 VSS sky130_fd_pr__res_high_po_0p69 l=4
@@ -50,24 +62,41 @@ XRF15 RFB4 RFB5 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF16 RFB5 RFB6 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF17 RFB6 RFB7 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF18 RFB7 RFB8 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP0A RFB8 RFBP0 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP0B RFBP0 RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP1A RFB8 RFBP1 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP1B RFBP1 RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP2A RFB8 RFBP2 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP2B RFBP2 RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP3A RFB8 RFBP3 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP3B RFBP3 RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP4A RFB8 RFBP4 VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP4B RFBP4 RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
-* Cf across each Rf (cap_mim 7x7, ~0.1 pF): Rf Cf = (Rs + Rin) C_sum cancels the pole of
-* the summing node (pair, switches, wiring: about 0.2 pF) (review R5).
-XCF1 RFAE OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCF2 RFBE OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Replica switches RSW, always on: half the width of the normal switch S_n in testmux
-* (nfet_01v8_lvt 1/0.15 gate at VDD, pfet_01v8_lvt 1/0.35 gate at VSS).
-XRSWN1 RFAE VDD VGP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSWP1 RFAE VSS VGP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSWN2 RFBE VDD VGN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSWP2 RFBE VSS VGN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRFBP0A RFB8 RFBP0M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP0B RFBP0M RFBP0N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP0C RFBP0N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP1A RFB8 RFBP1M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP1B RFBP1M RFBP1N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP1C RFBP1N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP2A RFB8 RFBP2M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP2B RFBP2M RFBP2N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP2C RFBP2N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP3A RFB8 RFBP3M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP3B RFBP3M RFBP3N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP3C RFBP3N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP4A RFB8 RFBP4M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP4B RFBP4M RFBP4N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP4C RFBP4N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP5A RFB8 RFBP5M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP5B RFBP5M RFBP5N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP5C RFBP5N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP6A RFB8 RFBP6M VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP6B RFBP6M RFBP6N VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP6C RFBP6N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+* Cf across each Rf (cap_mim_m3_1 12 x 12 um: 0.295 pF tt, 0.334 cap high, 0.259 cap low)
+* for Rf Cf = (Rs + Rin + Ron) C_sum (the design review, R5, R18). C_sum, the summing node's
+* capacitance with the RIP and RFAE nodes behind S_n and RSW (scratch ac deck at 5 MHz:
+* the core's gate side from the loop broken at the summing nodes, plus the network side
+* with Cf removed and its other ports at AC ground, 2026-12-22): tt 0.583 pF (core 0.279,
+* switches and wires 0.304), ss_hot 0.599, ff_cold 0.580, ss_cold 0.527 pF; (Rs + Rin)
+* C_sum 5.7 ns tt, 6.9 ss_hot, 4.9 ff_cold, 5.7 ss_cold. Matched Cf would be 0.28..0.29 pF
+* (0.256 at ss_cold); 12 x 12 leans to the high side, where the phase margin is short.
+XCF1 RFAE OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCF2 RFBE OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Replica switches RSW, always on: half of S_n (testmux's tm_sw, pfet_01v8_lvt 52/0.35 in
+* 4 fingers of 13 um) in 2 fingers of the same 13 um, gate at VSS as S_n's is when on,
+* well at VDD, at the same 0.9 V node: Ron_r = 2 Ron (556 ohm tt, 948 ss_cold). The summing
+* node takes the inner diffusion, as at S_n.
+XRSW1 RFAE VSS VGP VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=2 ad=3.77 as=7.54 pd=0.58 ps=27.16
+XRSW2 RFBE VSS VGN VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=2 ad=3.77 as=7.54 pd=0.58 ps=27.16
 .ends fbnet
