@@ -5,7 +5,9 @@
 * heads do not follow the res corner and only identical units ratio.
 * G = (Rf + Ron_r) / (Rs + Rin + Ron), Rs = 200 ohm a side from the bench, Ron the normal
 * switch, Ron_r = 2 Ron the replica (half the normal switch's width, same devices, same
-* gate drive, same 0.9 V node): the switches cancel to first order (review R2).
+* gate drive, same 0.9 V node): the switches cancel to first order (the design review, R2).
+* Both are PMOS-led (pfet_01v8_lvt, well at VDD) with Ron <= 4.8% of Rs + Rin, since they
+* carry the whole signal current and set HD3 at 1.62 V otherwise (the design review, R10).
 .subckt fbnet VDD VSS INP INN RIP RIN VGP VGN OUTP OUTN
 * Rin = 4 units (9.64 kohm tt): Rs + Rin = 9.84 kohm; upper end of the plan's range, as
 * the feedback resistors' noise sets it and a lighter load lifts the second stage's gain.
@@ -88,14 +90,18 @@ XRFBP6C RFBP6N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
 * capacitance with the RIP and RFAE nodes behind S_n and RSW (scratch ac deck at 5 MHz:
 * the core's gate side from the loop broken at the summing nodes, plus the network side
 * with Cf removed and its other ports at AC ground, 2026-12-22): tt 0.583 pF (core 0.279,
-* switches and wires 0.304), ss_hot 0.599, ff_cold 0.580, ss_cold 0.527 pF; (Rs + Rin)
-* C_sum 5.7 ns tt, 6.9 ss_hot, 4.9 ff_cold, 5.7 ss_cold. Matched Cf would be 0.28..0.29 pF
-* (0.256 at ss_cold); 12 x 12 leans to the high side, where the phase margin is short.
+* switches and wires 0.304), ss_hot 0.599, ff_cold 0.580, ss_cold 0.527 pF. (Rs + Rin)
+* C_sum: 5.7 ns tt, 6.9 ss_hot, 4.9 ff_cold, 5.7 ss_cold, over the plan's 3..4 ns: the core
+* alone gives 2.7..3.3 ns and PMOS switches of Ron <= 5% add 0.24..0.32 pF.
+* (Rs + Rin + Ron) C_sum: 5.9 / 7.1 / 5.0 / 5.9 ns; (Rf + Ron_r) Cf: 6.2 tt, 8.2 ss_hot,
+* 4.6 ff_cold, 7.7 ss_cold ns: matched within -8..+30%, leaning high where the phase margin
+* was short (pm_dm 78..89 deg over the corners, loops bench, 2026-12-22).
 XCF1 RFAE OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCF2 RFBE OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * Replica switches RSW, always on: half of S_n (testmux's tm_sw, pfet_01v8_lvt 52/0.35 in
 * 4 fingers of 13 um) in 2 fingers of the same 13 um, gate at VSS as S_n's is when on,
-* well at VDD, at the same 0.9 V node: Ron_r = 2 Ron (556 ohm tt, 948 ss_cold). The summing
+* well at VDD, at the same 0.9 V node: Ron_r = 2 Ron (556 ohm tt, 954 ss_cold, 619 ss_hot,
+* 461 ff_cold, 435 at ff 1.62 V 125 C; scratch operating-point deck, 2026-12-22). The summing
 * node takes the inner diffusion, as at S_n.
 XRSW1 RFAE VSS VGP VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=2 ad=3.77 as=7.54 pd=0.58 ps=27.16
 XRSW2 RFBE VSS VGN VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=2 ad=3.77 as=7.54 pd=0.58 ps=27.16

@@ -2,12 +2,12 @@
 * the plan, section 2 "Test mux at the summing nodes"; the design review, R6, R10, R17).
 *
 * Normal switches S_n (RIP -> VGP, RIN -> VGN), on when SELN is high: tm_sw, a
-* pfet_01v8_lvt 52/0.35 with its well at VDD and its gate at VSS when on (the NMOS half is
-* gone: at ss, -40 C, 1.62 V and a 0.9 V node an lvt NMOS sits at threshold and only adds
+* pfet_01v8_lvt 52/0.35 with its well at VDD and its gate at VSS when on (no NMOS half:
+* at ss, -40 C, 1.62 V and a 0.9 V node an lvt NMOS sits at threshold and only adds
 * capacitance). Ron of S_n at the 0.9 V node (small-signal, scratch operating-point deck,
-* 2026-12-22): tt 278 ohm, ss_cold 474, ss_hot 310, ff_cold 230, ff 1.62 V 125 C 217;
-* Rs + Rin is 9.84 kohm tt (10.73 kohm at res high), so Ron <= 4.8% of it at every corner
-* (the plan, section 1: <= 5%, set by HD3 <= -70 dBc).
+* 2026-12-22): tt 278 ohm, ss_cold 476, ss_hot 310, ff_cold 230, ff 1.62 V 125 C 217;
+* Rs + Rin is 9.84 kohm tt (10.73 kohm at res high), so Ron <= 4.8% of 9.84 kohm at every
+* corner (the plan, section 1: <= 5%, set by HD3 <= -70 dBc).
 *
 * Each summing node carries S_n and exactly one test switch, TP into VGP and TN into VGN,
 * copies of S_n (on when SELN is low), so Ron adds the same in the test and normal paths
@@ -19,7 +19,8 @@
 * equal and opposite differential currents, so the shared tap carries only common-mode
 * current and string mismatch adds nothing to the shorted output. Differential path
 * 4 R + Ron(select) + Ron(TP), against Rs + Rin + Ron(S_n) in normal mode (4.08 R + Ron):
-* noise gain within 1.5% of 3 (the select's Ron stands for the 200 ohm of Rs).
+* +0.8% tt, +2.6% ss_cold, so the noise gain stays within 2% of 3 (the select's Ron
+* stands for the 200 ohm of Rs).
 *
 * PLUS and MINUS (R6): two mirrored strings of VREF12, one per summing node, so no tap
 * carries the other side's current. A string is 48 slots of four parallel units from the
@@ -30,14 +31,18 @@
 *   T41: Rth 12R (41/48)(7/48) = 1.495 R, series 2.583 R (2R + R/3 + R/4): 4.078 R + Ron_sel
 *   T31: Rth 12R (31/48)(17/48) = 2.745 R, series 1.333 R (R + R/3):       4.078 R + Ron_sel
 * against Rs + Rin = 4.083 R tt, 4.076 R at res high, 4.098 R at res low (the bench's
-* 200 ohm does not follow the res corner). The selects sit at the taps, where each kit
-* device has its best gate drive: pfet_01v8_lvt 240/0.35 at 1.025 V, nfet_01v8_lvt 120/0.15
-* at 0.775 V; PLUS and MINUS each use one of each, so the differential path carries their
-* mean, 29 ohm tt, 55 ss_cold, 51 ss_hot, 20 ff_cold (scratch deck, 2026-12-22): the paths
-* sit within -0.3..+0.5% of Rs + Rin over the corners.
+* 200 ohm does not follow the res corner). The selects sit at the taps, ahead of the series
+* units; loaded by the path current the taps sit at 0.98 V and 0.85 V. The 1.025 V tap
+* takes a pfet_01v8_lvt 240/0.35, the 0.775 V tap a transmission gate (nfet_01v8_lvt
+* 240/0.15 with pfet_01v8_lvt 480/0.35), as one lvt device alone is weak there at ss_cold
+* (an NMOS alone is 300 ohm there at ss_cold, 1.7% of test-gain error in the selftest bench). PLUS and MINUS each
+* use one of each, so the differential path carries their mean: 28 ohm tt, 56 ss_cold,
+* 38 ss_hot, 21 ff_cold (scratch operating-point deck, 2026-12-22). Their capacitance stays
+* behind the series units. Test gain against normal gain (`signoff sim signoff/alder_drive.toml
+* selftest`, 2026-12-22): err_pct 0.30 tt, 0.64 ss_hot, 0.08 ff_cold, 0.67 ss_cold.
 * Mismatch of the applied +-0.25 V (res_high_po 2.06 %um/sqrt(w l), 1.24% a unit): the
 * four-unit slots give 0.26% sigma (seeded Monte Carlo of the two strings, 20000 draws);
-* the existing 26-unit string gave 0.93%. Series units (about 0.3% a path, sigma) and Rin
+* a string of 26 single units gives 0.93%. Series units (about 0.3% a path, sigma) and Rin
 * (0.43% differential) add to the test-against-normal gain spread.
 *
 * In normal mode the strings carry no current (foot off) and float to VREF12; the selects
