@@ -24,18 +24,18 @@ XBUF2 zero 0 0 vdd vdd selz sky130_fd_sc_hd__buf_2
 XBUF3 zero 0 0 vdd vdd selp sky130_fd_sc_hd__buf_2
 XBUF4 zero 0 0 vdd vdd selm sky130_fd_sc_hd__buf_2
 XENB vdd 0 en eni enb enbuf
-XBIAS vdd 0 sp sn vcas ibo ibc rdy eni enb bsd bsg bias_core
+XBIAS vdd 0 sp sn cmi vcas ibo ibc ipc rdy eni enb bsd bsg bias_core
 * an unpowered instance of the bias cell: signoff includes a cell's file (and bias_core
 * with it) only for cells the deck instantiates by name
-XBDUM 0 0 bd1 bd2 bd3 bd4 bd5 bd6 0 0 bias
+XBDUM 0 0 bd1 bd2 bd3 bd4 bd5 bd6 bd7 bd8 0 0 bias
 XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas core
 XOUT vdd 0 xp xn outp outn ibo eni enb outstage
-XCM vdd 0 outp outn vocm cmix ibc eni enb cmfb
+XCM vdd 0 outp outn vocm cmix ibc ipc rdy eni enb cmfb
 XFB vdd 0 inp inn rip rin vgpx vgnx outp outn fbnet
 XMUX vdd 0 vref12 rip rin vgpx vgnx seln selz selp selm testmux
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
-XWCM 0 outp outn cmi ibc eni enb cmfb_wires
-XWBIAS 0 sp sn vcas ibo ibc rdy bias_wires
+XWCM 0 outp outn cmi ibc ipc rdy eni enb cmfb_wires
+XWBIAS 0 sp sn cmi vcas ibo ibc ipc rdy bias_wires
 XWFB 0 inp inn rip rin vgpx vgnx fbnet_wires
 XWMUX 0 vref12 rip rin seln selz selp selm testmux_wires
 XWENB 0 en eni enb enbuf_wires

@@ -6,17 +6,17 @@
 * .include this file and spice/seq.spice.
 .subckt alder_drive VDD VSS INP INN OUTP OUTN VOCM EN TEST CLK VREF12 DONE
 XENB VDD VSS EN ENI ENB enbuf
-XBIAS VDD VSS SP SN VCAS IBO IBC RDY ENI ENB bias
+XBIAS VDD VSS SP SN CMI VCAS IBO IBC IPC RDY ENI ENB bias
 XCORE VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS core
 XOUT VDD VSS XP XN OUTP OUTN IBO ENI ENB outstage
-XCM VDD VSS OUTP OUTN VOCM CMI IBC ENI ENB cmfb
+XCM VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY ENI ENB cmfb
 XFB VDD VSS INP INN RIP RIN VGP VGN OUTP OUTN fbnet
 XMUX VDD VSS VREF12 RIP RIN VGP VGN SELN SELZ SELP SELM testmux
 XSEQ VDD VSS CLK TEST ENI RDY SELN SELZ SELP SELM DONE seq
 * estimated wire loads (lengths in um from the floorplan, 0.1 fF/um)
 XWOUT VSS XP XN OUTP OUTN IBO ENI ENB outstage_wires
-XWCM VSS OUTP OUTN CMI IBC ENI ENB cmfb_wires
-XWBIAS VSS SP SN VCAS IBO IBC RDY bias_wires
+XWCM VSS OUTP OUTN CMI IBC IPC RDY ENI ENB cmfb_wires
+XWBIAS VSS SP SN CMI VCAS IBO IBC IPC RDY bias_wires
 XWFB VSS INP INN RIP RIN VGP VGN fbnet_wires
 XWMUX VSS VREF12 RIP RIN SELN SELZ SELP SELM testmux_wires
 XWENB VSS EN ENI ENB enbuf_wires
@@ -32,23 +32,29 @@ C5 IBO VSS 15f
 C6 ENI VSS 15f
 C7 ENB VSS 15f
 .ends outstage_wires
-* cmfb: sense taps 100 um a side, CMI run 120 um, IBC 150 um, enables 150 um
-.subckt cmfb_wires VSS OUTP OUTN CMI IBC ENI ENB
+* cmfb: sense taps 100 um a side, CMI run 120 um, IBC and IPC 150 um, RDY 100 um (its
+* branch from bias's RDY run), enables 150 um
+.subckt cmfb_wires VSS OUTP OUTN CMI IBC IPC RDY ENI ENB
 C1 OUTP VSS 10f
 C2 OUTN VSS 10f
 C3 CMI VSS 12f
 C4 IBC VSS 15f
-C5 ENI VSS 15f
-C6 ENB VSS 15f
+C5 IPC VSS 15f
+C6 RDY VSS 10f
+C7 ENI VSS 15f
+C8 ENB VSS 15f
 .ends cmfb_wires
-* bias: tail lines 150 um, VCAS 150 um, IBO/IBC 200 um, RDY 200 um
-.subckt bias_wires VSS SP SN VCAS IBO IBC RDY
+* bias: tail lines 150 um, CMI (the VCAS stack's return) 150 um, VCAS 150 um, IBO/IBC/IPC
+* 200 um, RDY 200 um
+.subckt bias_wires VSS SP SN CMI VCAS IBO IBC IPC RDY
 C1 SP VSS 15f
 C2 SN VSS 15f
-C3 VCAS VSS 15f
-C4 IBO VSS 20f
-C5 IBC VSS 20f
-C6 RDY VSS 20f
+C3 CMI VSS 15f
+C4 VCAS VSS 15f
+C5 IBO VSS 20f
+C6 IBC VSS 20f
+C7 IPC VSS 20f
+C8 RDY VSS 20f
 .ends bias_wires
 * fbnet: inputs 150 um to the pins, RIP/RIN 50 um, summing nodes 60 um
 .subckt fbnet_wires VSS INP INN RIP RIN VGP VGN

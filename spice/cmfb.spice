@@ -6,7 +6,9 @@
 * node and places the zero that gives the loop its phase margin.
 * Polarity (the plan, section 1): more injection into CMI lowers the pair current, raises
 * XP/XN and lowers the output CM; a rising sensed CM pulls the MINJ gate down.
-.subckt cmfb VDD VSS OUTP OUTN VOCM CMI IBC EN ENB
+* At wake the injector gate and the RC are precharged to the planned injection for a timed
+* window after RDY, with bias's sink IPC (below).
+.subckt cmfb VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY EN ENB
 * Sense: 2 x res_high_po_0p35 l=50 a side (~95 kohm), light against the 30 kohm
 * feedback load; CS across each half (cap_mim ~0.1 pF) keeps the sense flat past the CM
 * crossover despite the error amplifier's input capacitance.
@@ -28,11 +30,13 @@ XMEC2 EO IBC E2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * seven times the load's W/L) carries 35 uA, the injection share that bias plans for.
 XMEP1 E1C E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEP2 EO E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Injector: pfet_01v8_lvt 7/1; Cgs about 40 fF, so CC_CM >= 40 Cgs holds.
+* Injector: pfet_01v8_lvt 7/1; Cgs about 40 fF, so CC_CM >= 40 Cgs holds. With the tails
+* from bias's servo it carries 24% of the tail current at every corner (loops bench).
 XMINJ CMI EO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* Series RC from MINJ's gate to VDD: R (res_high_po_0p35 l=14, ~14 kohm) sets the loop
-* gain at crossover, gm_ea R gm_inj / (2 s CC) -> about 10 MHz; C (cap_mim 35x35, ~2.5 pF)
-* puts the zero at 1/(2 pi R C) ~ 4.5 MHz (RC ~ 35 ns).
+* Series RC from MINJ's gate to VDD: R (res_high_po_0p35 l=37, about 34 kohm at 325 ohm/sq)
+* sets the loop gain at crossover, gm_ea R gm_inj / (2 s CC); C (cap_mim 35x35, ~2.45 pF)
+* puts the zero at 1/(2 pi R C), about 1.9 MHz (RC about 84 ns). Crossover 4.1..12.7 MHz
+* (loops bench, 2026-12-22).
 XRCM VDD RCM VSS sky130_fd_pr__res_high_po_0p35 l=37
 XCCM EO RCM sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * Tail and bias: IBC (10 uA from bias) is the cascode gate line, drops IBC RCB (~0.35 V) and sets
@@ -43,4 +47,34 @@ XMET ET EBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * Power-down: MINJ gate to VDD (pfet_01v8_lvt 1/0.35 on when EN low), tail gate to VSS.
 XSWP EO EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSWN EBD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Wake precharge of the slow state (the plan, section 3 "Wake-up"; reviews R12, R16): while
+* PRE is high (80..140 ns from RDY's rise over the corners), the transmission gate XPTN/XPTP
+* joins EO to ER, the diode of XMINR, a replica of MINJ at twice its width (14/1, two 7 um
+* fingers like MINJ's one), fed through XPSN by IPC, bias's sink of 1.25 I_R (about twice
+* the injection); XPRB shorts RCM to VDD, so CCM charges straight to MINJ's VSG at the
+* planned injection. The sink slews EO through the gate (2.45 pF x 0.9 V / 55..65 uA), then
+* ER settles in C / gm(XMINR). The error amplifier stays on and pulls EO through the
+* replica's low impedance, so the loop is closed (at a low gain) during the window and the
+* output CM is near VOCM when PRE falls. EO ends 3..24 mV from its working value (wake
+* bench, four corners, 2026-12-22). RDY also rises at power-on, so the first wake is the
+* same. The gate keeps the replica's capacitance off EO (with the replica on EO itself,
+* pm_cm fell to 61.6 deg at ff_cold). No current flows outside the window: XPSN is open,
+* ER floats up to VDD - |Vth|, and in power-down (RDY low) PRE stays low and the timer's
+* capacitor sits at VDD.
+XMINR ER ER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+XPSN ER PRE IPC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTN EO PRE ER VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPTP EO PREB ER VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPRB RCM PREB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* Window timer: PRE = NOR(RDB, DNI) = RDY AND (DN still high), DN = RDY's inverse delayed
+* by RT CT (2 x res_high_po_0p35 l=60, about 112 kohm, and cap_mim 22 x 22, about 1 pF):
+* PRE lasts 99 ns at tt, 124 ns at ss_hot, 77 ns at ff_cold, 138 ns at ss_cold (wake bench
+* traces, 2026-12-22). Kit cells.
+XTI1 RDY VSS VSS VDD VDD RDB sky130_fd_sc_hd__inv_1
+XRT1 RDB RT1 VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRT2 RT1 DN VSS sky130_fd_pr__res_high_po_0p35 l=60
+XCT DN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XTI2 DN VSS VSS VDD VDD DNI sky130_fd_sc_hd__inv_1
+XTN RDB DNI VSS VSS VDD VDD PRE sky130_fd_sc_hd__nor2_1
+XTI3 PRE VSS VSS VDD VDD PREB sky130_fd_sc_hd__inv_1
 .ends cmfb
