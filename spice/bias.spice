@@ -10,15 +10,15 @@
 * sink node SD, filtered by CD, drives the tail gate line GT through XME, so the loop
 * settles where I_R RL = VSG(XMPR): the pair carries I_R and the tails, mirrored 33:24
 * from XMR on their own diode leg XMDT (review R9), carry 1.375 I_R; cmfb's injector takes
-* the rest (24% of the tail, loops bench, every corner).
+* the rest (24..26% of the tail, loops bench, four corners).
 * From the tail line (so they follow I_R): the VCAS stack, IBO's servo part and IPC, the
 * sink of cmfb's wake precharge.
 * RDY: the start-up sense X (low once the reference runs) NOR ENB, a kit cell.
-* Power-down (EN low): every mirror gate to its rail, VCAS, SD and the tail line to VSS,
-* the tail-line driver XME cut from VDD by XMEE.
+* Power-down (EN low): every mirror gate to its rail, SD to VDD, VCAS and the tail line to
+* VSS.
 * Operating point at tt, 27 C, in the whole driver (a transient of 2 us, EN high, inputs at
-* 0.9 V; signoff sim, 2026-12-22): I_R 43.9 uA, tails 59.4 uA, VCAS 1.264 V with CMI at
-* 0.361 V, IBO 19.9 uA (output sinks 239 uA a side), VSG(XMPR) 0.69 V.
+* 0.9 V; signoff sim, 2026-12-22): I_R 42.6 uA, tails 57.8 uA, VCAS 1.243 V with CMI at
+* 0.360 V, IBO 19.4 uA (output sinks 229 uA a side), VSG(XMPR) 0.67 V.
 .subckt bias_core VDD VSS SP SN CMI VCAS IBO IBC IPC RDY EN ENB SD SG
 * reference
 XM1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
@@ -29,26 +29,28 @@ XM3 VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17
 XM4 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * outputs. IBO = I_ref (XMIBO, 1 x XM3) + 0.21 I_R (XMKO, below): the reference part falls
 * at cold and with res high while I_R rises (it follows the output PMOS's VSG), so the sum
-* stays 17.6..22 uA over the corners and the sinks keep >= 180 uA at ss_cold (204 uA) without
-* starving the output PMOS's headroom at ss_hot (218 uA, 80 mV margin at the HD3 crest);
-* IBO from the reference alone (2 x I_ref) gave 172 uA at ss_cold and 257 uA at ss_hot.
+* stays 16.7..22.1 uA over the corners and the sinks keep >= 180 uA at ss_cold (198 uA)
+* without starving the output PMOS's headroom at ss_hot (209 uA, 87 mV margin at the HD3
+* crest); IBO from the reference alone (2 x I_ref) gave 172 uA at ss_cold, and 257 uA at
+* ss_hot once the sinks were out of triode (56 mV margin).
 XMIBO IBO VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMIBC IBC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * VCAS referred to the pair's source (the plan, section 3 "Headroom at ss_cold"; review R11,
 * R19): VCAS = V(CMI) + I_K RM + VGS(XMCD). XMCD is the cascode's device (nfet_01v8_lvt,
 * L = 0.5) at its current density: 2.5/0.5 at I_K = I_R/4 against the cascode's 10/0.5 at
 * I_R; it sits above RM so that its source, like the cascode's, is at the pair's drain
-* potential (same body bias). RM (4 load units, = RL) gives I_K RM = VSG(XMPR)/4, 0.16..0.21 V
+* potential (same body bias). RM (4 load units, = RL) gives I_K RM = VSG(XMPR)/4, 0.15..0.21 V
 * over the corners: the pair's VDS is RM's drop plus CMI's few mV above the pair's source,
 * about 2 x its Vdsat. I_K comes from the tail line: XMKN and XMKR are each 6/1 against the
-* tails' 33/1 (0.25 I_R). XMKN feeds the PMOS mirror XMKP/XMKS that sources I_K into the
+* tails' 33/1 (0.25 I_R). XMKN feeds the PMOS mirror XMKP/XMKS (pfet_01v8: an lvt mirror
+* leaked 0.19 uA at ff, 125 C in power-down) that sources I_K into the
 * stack, and XMKR returns it from CMI, so the stack adds nothing to the tails or to the
-* injector's share (review R19); the residue of the two mirrors (<= 1.5 uA, ff_cold) is left
+* injector's share (review R19); the residue of the two mirrors (<= 0.6 uA) is left
 * to the injector. XMKO (10/1 against XMKP's 12/1) is IBO's servo part.
 XMKN PK GT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMKP PK PK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XMKS VCAS PK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XMKO IBO PK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMKP PK PK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMKS VCAS PK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMKO IBO PK VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMCD VCAS VCAS VM VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRM1 VM RM1 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM2 RM1 RM2 VSS sky130_fd_pr__res_high_po_1p41 l=16
@@ -57,7 +59,7 @@ XRM4 RM3 CMI VSS sky130_fd_pr__res_high_po_1p41 l=16
 XMKR CMI GT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 * servo: XMRC's gate on VCAS keeps the replica tail's VDS near the tails'. XMDT (24/1) loads
 * XME with I_R so that the tail line's pole (its ~1 pF of gates over gm(XMDT)) stays
-* well above the servo's crossover (pm_bias 68..77 deg; with 12/1 it was 57 deg at ff_cold).
+* well above the servo's crossover (pm_bias 65..75 deg; with 12/1 it was 57 deg at ff_cold).
 XRL1 VDD RL1 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_1p41 l=16
@@ -76,32 +78,32 @@ XMPC IPC GT VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 ad=8.7 as=8.7 pd=65.8
 * (11.6 x IBO, the sinks' VDS below the diode's); XMSG's positive path is 8% of the loop's.
 XMSK SD VN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
 XMSG SD GT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XME GT SG ME1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMEE ME1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME GT SG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 * CD (cap_mim 30 x 30, 1.8 pF): the servo's dominant pole at SD.
 XCD SD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * start-up and sense: X is high while VN is low (weak pfet_01v8 0.42/4 pull-up against
 * XMIN 1/1 on VN). While X and EN are high, XMSU/XMSE push current into VN, XMSV/XMSVE pull
-* the PMOS mirror gate VP down (its ~0.6 pF set the reference's start before) and
-* XMSS/XMSSE pull SD down (the supply-ramp case; at an EN wake SD starts at VSS). X falls
-* once the reference runs, and the legs carry nothing. Reference running 20 ns after EN,
-* tail line settled within 30..40 ns at ss_cold (wake bench traces, 2026-12-22).
+* the PMOS mirror gate VP down (its ~0.6 pF set the reference's start before), and
+* XMSS/XMSSE (8/0.5, some 100s of uA) pull SD from VDD to VSS within X's pulse, so the
+* tail driver XME starts fully on and the servo settles from above instead of waiting for
+* XMSK to slew CD down (about 130 ns at ss_cold). X falls once the reference runs, and the
+* legs carry nothing. At ss_cold the reference runs 15 ns after EN and the tail line is
+* settled 50 ns after EN (wake bench traces, 2026-12-22).
 XMSU VDD X SU1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSE SU1 EN VN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSV VP X SV1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSVE SV1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSS SD X SS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSSE SS1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSS SD X SS1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMSSE SS1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMIP X VN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN X VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRDY X ENB VSS VSS VDD VDD RDY sky130_fd_sc_hd__nor2_1
-* power-down: minimum switches pull VP and PK to VDD, VN, SD, GT and VCAS to VSS; XMEE
-* (pfet_01v8 4/0.15 in XME's source) opens the tail driver, so SD can rest at VSS: at wake
-* XME starts fully on and the servo settles from above (the tail line in ~20 ns) instead
-* of waiting for XMSK to slew CD down from VDD.
+* power-down: minimum switches pull VP, PK and SD to VDD, VN, GT and VCAS to VSS. (SD held
+* at VSS with XME cut from VDD by a series switch woke as fast but leaked 0.65 uA more
+* through XMPR and the switch at ff, 125 C.)
 XPD1 VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD2 VN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPD3 SD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD3 SD EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD4 GT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD5 VCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD6 PK EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -31,11 +31,11 @@ XMEC2 EO IBC E2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 XMEP1 E1C E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEP2 EO E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Injector: pfet_01v8_lvt 7/1; Cgs about 40 fF, so CC_CM >= 40 Cgs holds. With the tails
-* from bias's servo it carries 24% of the tail current at every corner (loops bench).
+* from bias's servo it carries 24..26% of the tail current (loops bench, four corners).
 XMINJ CMI EO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * Series RC from MINJ's gate to VDD: R (res_high_po_0p35 l=37, about 34 kohm at 325 ohm/sq)
 * sets the loop gain at crossover, gm_ea R gm_inj / (2 s CC); C (cap_mim 35x35, ~2.45 pF)
-* puts the zero at 1/(2 pi R C), about 1.9 MHz (RC about 84 ns). Crossover 4.1..12.7 MHz
+* puts the zero at 1/(2 pi R C), about 1.9 MHz (RC about 84 ns). Crossover 4.4..13.6 MHz
 * (loops bench, 2026-12-22).
 XRCM VDD RCM VSS sky130_fd_pr__res_high_po_0p35 l=37
 XCCM EO RCM sky130_fd_pr__cap_mim_m3_1 w=35 l=35
@@ -52,10 +52,10 @@ XSWN EBD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * joins EO to ER, the diode of XMINR, a replica of MINJ at twice its width (14/1, two 7 um
 * fingers like MINJ's one), fed through XPSN by IPC, bias's sink of 1.25 I_R (about twice
 * the injection); XPRB shorts RCM to VDD, so CCM charges straight to MINJ's VSG at the
-* planned injection. The sink slews EO through the gate (2.45 pF x 0.9 V / 55..65 uA), then
+* planned injection. The sink slews EO through the gate (2.45 pF x 0.9 V / 40..65 uA), then
 * ER settles in C / gm(XMINR). The error amplifier stays on and pulls EO through the
 * replica's low impedance, so the loop is closed (at a low gain) during the window and the
-* output CM is near VOCM when PRE falls. EO ends 3..24 mV from its working value (wake
+* output CM is near VOCM when PRE falls. EO ends 2..12 mV from its working value (wake
 * bench, four corners, 2026-12-22). RDY also rises at power-on, so the first wake is the
 * same. The gate keeps the replica's capacitance off EO (with the replica on EO itself,
 * pm_cm fell to 61.6 deg at ff_cold). No current flows outside the window: XPSN is open,

@@ -9,9 +9,10 @@
 * L = 0.5 keeps its gate capacitance (~0.2 pF) off the Miller node.
 XMP1 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=7.25 pd=60 ps=60
 XMP2 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=7.25 pd=60 ps=60
-* Sinks: nfet_01v8 W/L = 50/1, 12.5 x the 4/1 diode; with the sink's VDS (0.25 V) below the
-* diode's (0.78 V) they carry 11.6..12 x IBO: 239 uA a side at tt, 204 uA at ss_cold (the
-* plan's class-A floor is 180 uA there), 218 uA at ss_hot (IBO from bias, 17.6..22 uA).
+* Sinks: nfet_01v8 W/L = 50/1, 12.5 x the 4/1 diode; with the sink's VDS (0.26..0.29 V)
+* below the diode's (0.76..0.80 V) they carry 11.6..12.2 x IBO: 229 uA a side at tt, 198 uA
+* at ss_cold (the plan's class-A floor is 180 uA there), 209 uA at ss_hot (IBO from bias,
+* 16.7..22.1 uA).
 * Class A needs the sink >= 5 x the peak load current (feedback network ~15 uA, 2 pF at
 * 100 kHz ~1 uA). Vdsat 0.13..0.22 V over the corners.
 XMN1 SNKP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=7.25 pd=60 ps=60
@@ -24,8 +25,8 @@ XMNC1 OUTP IBO SNKP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.
 XMNC2 OUTN IBO SNKN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=48 ps=48
 * Bias: IBO enters at the cascode gate line, drops IBO x RBC across RBC, then the diode MNB sets VBN.
 * V(IBO) = VGS(MNB) + IBO RBC, so the sink keeps VDS = VGS(MNB) + IBO RBC - VGS(MNC). RBC = 2
-* units res_high_po_1p41 l=4 + 2 units l=16 (10.3 kohm tt, 0.2 V): the sink's VDS 0.25 V
-* leaves it 79..150 mV above Vdsat and the cascode 118..244 mV at the 0.6 V crest of the
+* units res_high_po_1p41 l=4 + 2 units l=16 (10.3 kohm tt, 0.2 V): the sink's VDS 0.26..0.29 V
+* leaves it 72..142 mV above Vdsat and the cascode 133..252 mV at the 0.6 V crest of the
 * HD3 swing (headroom bench, four corners, 2026-12-22). With 2.4 kohm alone the sink sat
 * in triode (-55 mV at ss_hot, 8 mV at ss_cold).
 XRBC1 IBO RBM VSS sky130_fd_pr__res_high_po_1p41 l=4
