@@ -1,8 +1,8 @@
 alder-drive startup: bias start-up, worst of EN wake and a slow supply ramp with EN high
 * The plan, section 3 "Start-up": at most 500 ns to 2% of the final tail current.
 * Two copies of the bias cell in one run, each loaded as its next stages load it: the
-* tails through 2.4 kohm to 0.45 V (the pair's sources), CMI (the VCAS stack's node) at
-* that 0.45 V, IBO into the output stage's diode (nfet_01v8 4/1), IBC into cmfb's (2/1),
+* tails through 2.4 kohm to 0.45 V (the pair's sources), VOCM at 0.9 V (the VCAS
+* replica's gate), IBO into the output stage's diode (nfet_01v8 4/1), IBC into cmfb's (2/1),
 * VCAS into 1 pF of cascode gates; IPC (cmfb's precharge sink) open, as outside the window.
 * (a) supply up, EN rising at 1 us (kit inverters from the bench through 200 ohm);
 * (b) a 100 us supply ramp from 0 with EN high, timed from the end of the ramp.

@@ -6,7 +6,7 @@
 * .include this file and spice/seq.spice.
 .subckt alder_drive VDD VSS INP INN OUTP OUTN VOCM EN TEST CLK VREF12 DONE
 XENB VDD VSS EN ENI ENB enbuf
-XBIAS VDD VSS SP SN CMI VCAS IBO IBC IPC RDY ENI ENB bias
+XBIAS VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY ENI ENB bias
 XCORE VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS core
 XOUT VDD VSS XP XN OUTP OUTN IBO ENI ENB outstage
 XCM VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY ENI ENB cmfb
@@ -16,7 +16,7 @@ XSEQ VDD VSS CLK TEST ENI RDY SELN SELZ SELP SELM DONE seq
 * estimated wire loads (lengths in um from the floorplan, 0.1 fF/um)
 XWOUT VSS XP XN OUTP OUTN IBO ENI ENB outstage_wires
 XWCM VSS OUTP OUTN CMI IBC IPC RDY ENI ENB cmfb_wires
-XWBIAS VSS SP SN CMI VCAS IBO IBC IPC RDY bias_wires
+XWBIAS VSS SP SN VOCM VCAS IBO IBC IPC RDY bias_wires
 XWFB VSS INP INN RIP RIN VGP VGN fbnet_wires
 XWMUX VSS VREF12 RIP RIN SELN SELZ SELP SELM testmux_wires
 XWENB VSS EN ENI ENB enbuf_wires
@@ -44,12 +44,12 @@ C6 RDY VSS 10f
 C7 ENI VSS 15f
 C8 ENB VSS 15f
 .ends cmfb_wires
-* bias: tail lines 150 um, CMI (the VCAS stack's return) 150 um, VCAS 150 um, IBO/IBC/IPC
+* bias: tail lines 150 um, VOCM 150 um (from its pin), VCAS 150 um, IBO/IBC/IPC
 * 200 um, RDY 200 um
-.subckt bias_wires VSS SP SN CMI VCAS IBO IBC IPC RDY
+.subckt bias_wires VSS SP SN VOCM VCAS IBO IBC IPC RDY
 C1 SP VSS 15f
 C2 SN VSS 15f
-C3 CMI VSS 15f
+C3 VOCM VSS 15f
 C4 VCAS VSS 15f
 C5 IBO VSS 20f
 C6 IBC VSS 20f

@@ -5,8 +5,8 @@
 * load drop tracks across corners) with a start-up leg; PMOS mirror outputs IBO's reference
 * part and IBC (10 uA into cmfb).
 * Tail replica servo (review R1): one RL (4 load units) from VDD to RR, pulled by the
-* replica tail XMR (cascoded by XMRC); a 1/10 output PMOS XMPR (gate RR) carries the
-* replica sink current XMSK + XMSG (1/10 of the output sinks, built like IBO below); the
+* replica tail XMR (cascoded by XMRC); a 1/20 output PMOS XMPR (gate RR) carries the
+* replica sink current XMSK + XMSG (1/20 of the output sinks, built like IBO below); the
 * sink node SD, filtered by CD, drives the tail gate line GT through XME, so the loop
 * settles where I_R RL = VSG(XMPR): the pair carries I_R and the tails, mirrored 33:24
 * from XMR on their own diode leg XMDT (review R9), carry 1.375 I_R; cmfb's injector takes
@@ -17,9 +17,9 @@
 * Power-down (EN low): every mirror gate to its rail, SD to VDD, VCAS and the tail line to
 * VSS.
 * Operating point at tt, 27 C, in the whole driver (a transient of 2 us, EN high, inputs at
-* 0.9 V; signoff sim, 2026-12-22): I_R 42.6 uA, tails 57.8 uA, VCAS 1.243 V with CMI at
-* 0.360 V, IBO 19.4 uA (output sinks 229 uA a side), VSG(XMPR) 0.67 V.
-.subckt bias_core VDD VSS SP SN CMI VCAS IBO IBC IPC RDY EN ENB SD SG
+* 0.9 V; signoff sim, 2026-12-22, with VCAS on CMI and the 50/0.5 output PMOS): I_R
+* 42.6 uA, tails 57.8 uA, IBO 19.4 uA (output sinks 229 uA a side), VSG(XMPR) 0.67 V.
+.subckt bias_core VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY EN ENB SD SG
 * reference
 XM1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XM2 VP VN S2 VSS sky130_fd_pr__nfet_01v8 w=36 l=1 nf=12 ad=10.44 as=10.44 pd=78.96 ps=78.96
@@ -36,17 +36,24 @@ XM4 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17
 XMIBO IBO VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMIBC IBC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * VCAS referred to the pair's source (the plan, section 3 "Headroom at ss_cold"; review R11,
-* R19): VCAS = V(CMI) + I_K RM + VGS(XMCD). XMCD is the cascode's device (nfet_01v8_lvt,
-* L = 0.5) at its current density: 2.5/0.5 at I_K = I_R/4 against the cascode's 10/0.5 at
-* I_R; it sits above RM so that its source, like the cascode's, is at the pair's drain
-* potential (same body bias). RM (4 load units, = RL) gives I_K RM = VSG(XMPR)/4, 0.15..0.21 V
-* over the corners: the pair's VDS is RM's drop plus CMI's few mV above the pair's source,
-* about 2 x its Vdsat. I_K comes from the tail line: XMKN and XMKR are each 6/1 against the
-* tails' 33/1 (0.25 I_R). XMKN feeds the PMOS mirror XMKP/XMKS (pfet_01v8: an lvt mirror
-* leaked 0.19 uA at ff, 125 C in power-down) that sources I_K into the
-* stack, and XMKR returns it from CMI, so the stack adds nothing to the tails or to the
-* injector's share (review R19); the residue of the two mirrors (<= 0.6 uA) is left
-* to the injector. XMKO (10/1 against XMKP's 12/1) is IBO's servo part.
+* R19) through a static replica of it: XMRS, the pair's device (nfet_01v8_lvt, L = 0.5, two
+* 7.5 um fingers like the pair's) at the pair's current density (15/0.5 at I_R/8 against
+* 120/0.5 at I_R), follows VOCM (the input and output CM, 0.9 V, where the summing nodes sit)
+* to RSN = VOCM - VGS(pair), the pair's source potential, body effect and temperature
+* included. On it: RM (6 load units, 1.5 RL) and XMCD, the cascode's device at its density
+* (2.5/0.5 at I_K = I_R/4 against 10/0.5 at I_R), diode-connected above RM so its body bias
+* matches the cascode's: VCAS = RSN + I_K RM + VGS(XMCD), and the pair keeps VDS = I_K RM
+* = 3 VSG(XMPR)/8, 0.2..0.33 V over the corners, at least 88 mV above its Vdsat at both
+* HD3 crests (4 units left 43 mV at ff, 1.62 V, 125 C; headroom bench, 2026-12-22). I_K comes from the tail
+* line: XMKN (6/1 against the tails' 33/1, 0.25 I_R) feeds the PMOS mirror XMKP/XMKS
+* (pfet_01v8: an lvt mirror leaked 0.19 uA at ff, 125 C in power-down), which sources I_K
+* into the stack; XMKR (9/1, 0.375 I_R) returns I_K and the replica's I_R/8 out of RSN, the
+* node they enter (review R19). Referring VCAS to CMI itself made the stack follow CMI's
+* moves during a step into the cascode gates and the servo's replica cascode: the CM loop
+* carried them out with its slow RC (settle at ss_hot 149 ns, 111 ns before), and a
+* capacitor on VCAS cost pm_cm 3..8 deg; the replica sees only VOCM. The replica's VDS
+* (about 1.3 V against the pair's 0.2 V) lowers its VGS by DIBL, a few mV more margin.
+* XMKO (10/1 against XMKP's 12/1) is IBO's servo part.
 XMKN PK GT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XMKP PK PK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XMKS VCAS PK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
@@ -55,8 +62,11 @@ XMCD VCAS VCAS VM VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0
 XRM1 VM RM1 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM2 RM1 RM2 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM3 RM2 RM3 VSS sky130_fd_pr__res_high_po_1p41 l=16
-XRM4 RM3 CMI VSS sky130_fd_pr__res_high_po_1p41 l=16
-XMKR CMI GT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XRM4 RM3 RM4 VSS sky130_fd_pr__res_high_po_1p41 l=16
+XRM5 RM4 RM5 VSS sky130_fd_pr__res_high_po_1p41 l=16
+XRM6 RM5 RSN VSS sky130_fd_pr__res_high_po_1p41 l=16
+XMRS VDD VOCM RSN VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
+XMKR RSN GT VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74
 * servo: XMRC's gate on VCAS keeps the replica tail's VDS near the tails'. XMDT (24/1) loads
 * XME with I_R so that the tail line's pole (its ~1 pF of gates over gm(XMDT)) stays
 * well above the servo's crossover (pm_bias 65..75 deg; with 12/1 it was 57 deg at ff_cold).
@@ -69,18 +79,19 @@ XMR RD GT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64
 XMTP SP GT VSS VSS sky130_fd_pr__nfet_01v8 w=33 l=1 nf=11 ad=9.57 as=9.57 pd=72.38 ps=72.38
 XMTN SN GT VSS VSS sky130_fd_pr__nfet_01v8 w=33 l=1 nf=11 ad=9.57 as=9.57 pd=72.38 ps=72.38
 XMDT GT GT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-XMPR SD RR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR SD RR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * IPC: cmfb's wake precharge sink, 1.25 I_R (30/1 against the tails' 33/1 at 1.375 I_R)
 * into a replica of twice the injector: twice the injection the loops bench measures (0.65
 * I_R) less the replica's lower VSD; it carries current only while cmfb's PRE is high.
 XMPC IPC GT VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-* Replica sink: XMSK 7/1 (1.17 I_ref) + XMSG 6/1 (0.25 I_R), 1/10 of the output sinks
+* Replica sink: XMSK 3.5/1 (0.58 I_ref) + XMSG 3/1 (0.125 I_R), 1/20 of the output sinks
 * (11.6 x IBO, the sinks' VDS below the diode's); XMSG's positive path is 8% of the loop's.
-XMSK SD VN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
-XMSG SD GT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMSK SD VN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=8.08 ps=8.08
+XMSG SD GT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XME GT SG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-* CD (cap_mim 30 x 30, 1.8 pF): the servo's dominant pole at SD.
-XCD SD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* CD (cap_mim 36 x 36, 2.6 pF): the servo's dominant pole at SD (30 x 30 left pm_bias
+* 61.9 deg at ff_cold with the larger replica XMPR).
+XCD SD VDD sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * start-up and sense: X is high while VN is low (weak pfet_01v8 0.42/4 pull-up against
 * XMIN 1/1 on VN). While X and EN are high, XMSU/XMSE push current into VN, XMSV/XMSVE pull
 * the PMOS mirror gate VP down (its ~0.6 pF set the reference's start before), and
@@ -111,6 +122,6 @@ XPD6 PK EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 
 * The servo loop closes at SD = SG; bias_core keeps the two apart so that the loops bench
 * can break the loop there (double injection) with the rest of the cell unchanged.
-.subckt bias VDD VSS SP SN CMI VCAS IBO IBC IPC RDY EN ENB
-XBC VDD VSS SP SN CMI VCAS IBO IBC IPC RDY EN ENB SD SD bias_core
+.subckt bias VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY EN ENB
+XBC VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY EN ENB SD SD bias_core
 .ends bias

@@ -18,11 +18,13 @@ XRS3 OUTN RSN VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRS4 RSN VCMS VSS sky130_fd_pr__res_high_po_0p35 l=50
 XCS1 VCMS OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCS2 VCMS OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Error amplifier: nfet_01v8_lvt pair W/L = 1/4 at 5 uA a side: long L for a low gm
-* (about 50 uS), so the RC's resistor, not a large C, sets the crossover; the lvt
-* threshold keeps the input range over 0.9 V at ss_cold.
-XMEA1 E1 VOCM ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEA2 E2 VCMS ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Error amplifier: nfet_01v8_lvt pair W/L = 2/4 at 5 uA a side: long L for a low gm
+* (about 30 uS), so the RC's resistor, not a large C, sets the crossover; the lvt
+* threshold keeps the input range over 0.9 V at ss_cold. W = 1 needed 0.8 V of VGS at
+* ff, 1.62 V, 125 C, which left the tail at 0.10 V in triode, the pair at 15 uS, and the
+* output CM 29 mV high (loops bench at that crossing, 2026-12-22).
+XMEA1 E1 VOCM ET VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEA2 E2 VCMS ET VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * NMOS cascodes (lvt 2/0.5) lift the amplifier's output resistance: DC CM loop gain >= 50 dB.
 XMEC1 E1C IBC E1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEC2 EO IBC E2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,19 +35,27 @@ XMEP2 EO E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 * Injector: pfet_01v8_lvt 7/1; Cgs about 40 fF, so CC_CM >= 40 Cgs holds. With the tails
 * from bias's servo it carries 24..26% of the tail current (loops bench, four corners).
 XMINJ CMI EO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* Series RC from MINJ's gate to VDD: R (res_high_po_0p35 l=37, about 34 kohm at 325 ohm/sq)
-* sets the loop gain at crossover, gm_ea R gm_inj / (2 s CC); C (cap_mim 35x35, ~2.45 pF)
-* puts the zero at 1/(2 pi R C), about 1.9 MHz (RC about 84 ns). Crossover 4.4..13.6 MHz
-* (loops bench, 2026-12-22).
-XRCM VDD RCM VSS sky130_fd_pr__res_high_po_0p35 l=37
-XCCM EO RCM sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-* Tail and bias: IBC (10 uA from bias) is the cascode gate line, drops IBC RCB (~0.35 V) and sets
-* the tail mirror on the diode MEB; so the cascodes sit about 0.35 V above the diode.
-XRCB IBC EBD VSS sky130_fd_pr__res_high_po_0p35 l=37
-XMEB EBD EBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMET ET EBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Power-down: MINJ gate to VDD (pfet_01v8_lvt 1/0.35 on when EN low), tail gate to VSS.
-XSWP EO EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Series RC from MINJ's gate to VDD: R (res_high_po_0p35 l=20, about 19 kohm at 325 ohm/sq)
+* sets the loop gain at crossover, gm_ea R gm_inj / (2 s CC): 4.2..11.4 MHz over the
+* corners; C (cap_mim 56x56, ~6.1 pF) puts the zero at 1/(2 pi R C), about 1.4 MHz (RC
+* about 115 ns), so pm_cm stays 63..67 deg with the 160/1 output PMOS on XP/XN (loops
+* bench, four corners and ff, 1.62 V, 125 C, 2026-12-22). Wake does not wait for it: the
+* precharge below sets EO. R at l=37 with the 2/4 error pair put the crossover at 17.9 MHz
+* and pm_cm at 58.6 deg at ff_cold; RC = 84 ns gave 57.7 deg at ff, 1.62 V, 125 C.
+XRCM VDD RCM VSS sky130_fd_pr__res_high_po_0p35 l=20
+XCCM EO RCM sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+* Tail and bias: IBC (10 uA from bias) is the cascode gate line, drops IBC RCB (~0.45 V) and sets
+* the tail mirror on the diode MEB; so the cascodes sit about 0.45 V above the diode.
+* Diode and tail nfet_01v8 6/1 (1:1): Vdsat about 0.1 V at 10 uA, so the tail stays out of
+* triode under the pair's source (2/1 sat in triode at every corner).
+XRCB IBC EBD VSS sky130_fd_pr__res_high_po_0p35 l=48
+XMEB EBD EBD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
+XMET ET EBD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
+* Power-down: MINJ gate to VDD (pfet_01v8 1/0.5 on when EN low), tail gate to VSS. EO is the
+* loop's high-impedance node: a current leaking into it reads as I/gm of CM error. The lvt
+* 1/0.35 leaked 0.44 uA at ff, 1.62 V, 125 C (29 mV of output CM error); a regular-threshold
+* device with a longer L leaks nanoamps.
+XSWP EO EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSWN EBD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Wake precharge of the slow state (the plan, section 3 "Wake-up"; reviews R12, R16): while
 * PRE is high (80..140 ns from RDY's rise over the corners), the transmission gate XPTN/XPTP

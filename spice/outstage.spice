@@ -4,11 +4,17 @@
 * VDD, sink gates to VSS.
 .subckt outstage VDD VSS XP XN OUTP OUTN IBO EN ENB
 * Output PMOS: pfet_01v8_lvt (pfet_01v8 needs about 1 V of VSG at L >= 0.35 and would
-* starve the first stage of headroom). W/L = 50/0.5 at 250 uA: VSG 0.70 V tt, 0.87 V
-* ss_cold; gm 1.6 mS puts the output pole near 110 MHz into 2.2 pF, > 6 x the loop crossover.
-* L = 0.5 keeps its gate capacitance (~0.2 pF) off the Miller node.
-XMP1 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=7.25 pd=60 ps=60
-XMP2 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=7.25 pd=60 ps=60
+* starve the first stage of headroom). W/L = 160/1 at about 230 uA. At the top of the
+* HD3 swing (output 1.2 V, VDD 1.62 V) it has 0.42 V of VSD; its output resistance, which
+* sets the second stage's gain with the sink cascode's, falls toward that crest, and at
+* 125 C the open-loop third harmonic that leaves was what the loop could not suppress:
+* hd3 (signoff sim, 2026-12-22) at ss_hot / ff, 1.62 V, 125 C: 50/0.5 -61.2 / -51.4 dBc,
+* 80/0.5 -66.7 / -62.0, 120/0.75 - / -65.3, 160/1 -71.6 / -66.1 dBc, with the DC loop
+* gain up 6 dB (36 dB at ss_hot). Its gate (~1 pF) sits on the Miller node beside CC; the
+* servo's replica XMPR in bias is 1/20 of it, and cmfb's RC is sized for the CM loop's
+* phase with it.
+XMP1 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=23.2 pd=176 ps=176
+XMP2 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=23.2 pd=176 ps=176
 * Sinks: nfet_01v8 W/L = 50/1, 12.5 x the 4/1 diode; with the sink's VDS (0.26..0.29 V)
 * below the diode's (0.76..0.80 V) they carry 11.6..12.2 x IBO: 229 uA a side at tt, 198 uA
 * at ss_cold (the plan's class-A floor is 180 uA there), 209 uA at ss_hot (IBO from bias,
@@ -24,13 +30,15 @@ XMN2 SNKN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=7.25 pd=
 XMNC1 OUTP IBO SNKP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=48 ps=48
 XMNC2 OUTN IBO SNKN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=48 ps=48
 * Bias: IBO enters at the cascode gate line, drops IBO x RBC across RBC, then the diode MNB sets VBN.
-* V(IBO) = VGS(MNB) + IBO RBC, so the sink keeps VDS = VGS(MNB) + IBO RBC - VGS(MNC). RBC = 2
-* units res_high_po_1p41 l=4 + 2 units l=16 (10.3 kohm tt, 0.2 V): the sink's VDS 0.26..0.29 V
-* leaves it 72..142 mV above Vdsat and the cascode 133..252 mV at the 0.6 V crest of the
-* HD3 swing (headroom bench, four corners, 2026-12-22). With 2.4 kohm alone the sink sat
-* in triode (-55 mV at ss_hot, 8 mV at ss_cold).
+* V(IBO) = VGS(MNB) + IBO RBC, so the sink keeps VDS = VGS(MNB) + IBO RBC - VGS(MNC). RBC = 4
+* units res_high_po_1p41 l=4 + 2 units l=16 (12.7 kohm tt, about 0.25 V): the sink keeps
+* about 100 mV above Vdsat at 125 C and the cascode about 90 mV at the 0.6 V crest of the
+* HD3 swing (headroom bench, 2026-12-22). With 2.4 kohm alone the sink sat in triode
+* (-55 mV at ss_hot, 8 mV at ss_cold); with 10.3 kohm it kept 64 mV at ff, 1.62 V, 125 C.
 XRBC1 IBO RBM VSS sky130_fd_pr__res_high_po_1p41 l=4
-XRBC2 RBM RBM2 VSS sky130_fd_pr__res_high_po_1p41 l=4
+XRBC2 RBM RBM1 VSS sky130_fd_pr__res_high_po_1p41 l=4
+XRBC5 RBM1 RBM1B VSS sky130_fd_pr__res_high_po_1p41 l=4
+XRBC6 RBM1B RBM2 VSS sky130_fd_pr__res_high_po_1p41 l=4
 XRBC3 RBM2 RBM3 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRBC4 RBM3 VBN VSS sky130_fd_pr__res_high_po_1p41 l=16
 XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
