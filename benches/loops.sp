@@ -8,7 +8,18 @@ alder-drive loops: phase margins of the differential, common-mode and bias servo
 *   bias servo:   broken inside bias between SD (x) and the tail-line driver's gate SG
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(x)/v(y) under voltage injection,
 * Ti = -i(x side)/i(y side) under current injection; PM = 180 + phase(T) at |T| = 1.
-* Also printed: DC loop gains, the injector's share of the tail current, output CM error.
+* Also printed: DC loop gains, the injector's share of the tail current, output CM error,
+* and the summing node's capacitance and the feedback network's time constants (the design
+* review, R18), at 1 MHz, far below both loops' crossovers:
+*   c_core_pf  the core's side of the summing node, -i(VBP)/v(vgp) under the differential
+*              voltage injection (the pair's gate with its degeneration, the core's wiring);
+*   c_net_pf   the network's side without Cf: a second fbnet + testmux with their wire
+*              loads, outputs and inputs held at 0.9 V, driven at its summing node (VS2P):
+*              Im(Y_self)/w less Cf; switches, resistor ends and wiring;
+*   cf_pf      Im(Y21)/w from OUTN of that copy into its VGP (i(VS2P) under VO2N), Cf with
+*              Rf's own coupling; Y_self = -i(VS2P) under VS2P;
+*   rf_kohm    1/Re(Y21) at 10 kHz, Rf + Ron_r; rin_kohm the rest of Re(Y_self): Rs + Rin + Ron;
+*   c_sum_pf = c_core_pf + c_net_pf; tau_in_ns = (Rs + Rin + Ron) C_sum; tau_f_ns = Rf Cf.
 .include spice/alder_drive.spice
 .include benches/sarload.spice
 VDD vdd 0 {vdd}
@@ -24,10 +35,10 @@ XBUF2 zero 0 0 vdd vdd selz sky130_fd_sc_hd__buf_2
 XBUF3 zero 0 0 vdd vdd selp sky130_fd_sc_hd__buf_2
 XBUF4 zero 0 0 vdd vdd selm sky130_fd_sc_hd__buf_2
 XENB vdd 0 en eni enb enbuf
-XBIAS vdd 0 sp sn cmi vcas ibo ibc ipc rdy eni enb bsd bsg bias_core
+XBIAS vdd 0 sp sn vocm vcas ibo ibc ipc rdy eni enb bsd bsg bias_core
 * an unpowered instance of the bias cell: signoff includes a cell's file (and bias_core
 * with it) only for cells the deck instantiates by name
-XBDUM 0 0 bd1 bd2 bd3 bd4 bd5 bd6 bd7 bd8 0 0 bias
+XBDUM 0 0 bd1 bd2 0 bd4 bd5 bd6 bd7 bd8 0 0 bias
 XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas core
 XOUT vdd 0 xp xn outp outn ibo eni enb outstage
 XCM vdd 0 outp outn vocm cmix ibc ipc rdy eni enb cmfb
@@ -35,7 +46,7 @@ XFB vdd 0 inp inn rip rin vgpx vgnx outp outn fbnet
 XMUX vdd 0 vref12 rip rin vgpx vgnx seln selz selp selm testmux
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
 XWCM 0 outp outn cmi ibc ipc rdy eni enb cmfb_wires
-XWBIAS 0 sp sn cmi vcas ibo ibc ipc rdy bias_wires
+XWBIAS 0 sp sn vocm vcas ibo ibc ipc rdy bias_wires
 XWFB 0 inp inn rip rin vgpx vgnx fbnet_wires
 XWMUX 0 vref12 rip rin seln selz selp selm testmux_wires
 XWENB 0 en eni enb enbuf_wires
@@ -48,6 +59,18 @@ VBC cmi cmix dc 0 ac 0
 IBC 0 cmix dc 0 ac 0
 VBB bsg bsd dc 0 ac 0
 IBB 0 bsd dc 0 ac 0
+* the network's copy for C_sum and Rf Cf (normal mode, quiet except VS2P or VO2N)
+XFB2 vdd 0 inp2 inn2 rip2 rin2 vgp2 vgn2 outp2 outn2 fbnet
+XMUX2 vdd 0 vref12 rip2 rin2 vgp2 vgn2 seln selz selp selm testmux
+XWFB2 0 inp2 inn2 rip2 rin2 vgp2 vgn2 fbnet_wires
+XWMUX2 0 vref12 rip2 rin2 seln selz selp selm testmux_wires
+VS2P vgp2 0 dc 0.9 ac 0
+VS2N vgn2 0 dc 0.9 ac 0
+VO2P outp2 0 dc 0.9 ac 0
+VO2N outn2 0 dc 0.9 ac 0
+VI2 in2 0 0.9
+RI2P in2 inp2 200
+RI2N in2 inn2 200
 * source 200 ohm a side at 0.9 V; SAR load tracking
 VSP sp0 0 0.9
 VSN sn0 0 0.9
@@ -55,12 +78,46 @@ RSP sp0 inp 200
 RSN sn0 inn 200
 VTRK trk vdd 0
 XLOAD vddl 0 outp outn trk cp cn sarload
+* Operating point: without hints ngspice's gmin and source stepping both fail on this
+* circuit (the bias's start-up and the core's starter give it more than one DC solution)
+* and it falls back to a transient operating point (seen at tt and ss_cold, 2026-12-22). The nodesets below, the working point
+* at tt (loops bench, 2026-12-22), guide the DC solution to that state at every corner;
+* the deck prints the voltages it linearises about (op_*), so a reader can see that it is
+* the working point (outputs and summing nodes at 0.9 V, the bias running).
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xp)=1.106 v(xn)=1.106 v(vgp)=0.9 v(vgn)=0.9
+.nodeset v(vgpx)=0.9 v(vgnx)=0.9 v(sp)=0.35 v(sn)=0.35 v(cmi)=0.36 v(cmix)=0.36
+.nodeset v(vcas)=1.284 v(ibo)=1.027 v(ibc)=1.284 v(rdy)=1.8
+.nodeset v(xbias.vn)=0.713 v(xbias.vp)=0.987 v(xbias.gt)=0.695 v(bsd)=0.612 v(bsg)=0.612
+.nodeset v(xbias.rr)=1.098 v(xbias.rd)=0.459 v(xbias.pk)=0.661 v(xbias.rsn)=0.355
+.nodeset v(xbias.vm)=0.576 v(xbias.x)=0
+.nodeset v(xcm.eo)=0.943 v(xcm.e1c)=0.930 v(xcm.e1)=0.590 v(xcm.e2)=0.591 v(xcm.et)=0.135
+.nodeset v(xcm.vcms)=0.9 v(xcm.ebd)=0.711 v(xout.vbn)=0.778 v(xout.snkp)=0.327 v(xout.snkn)=0.327
 .control
 op
 let ishare = 100*@m.xcm.xminj.msky130_fd_pr__pfet_01v8_lvt[id]/(2*@m.xbias.xmtp.msky130_fd_pr__nfet_01v8[id])
 let cmerr = 1000*((v(outp)+v(outn))/2-0.9)
 echo "inj_share_pct = $&ishare"
 echo "cm_err_mv = $&cmerr"
+let op_outp = v(outp)
+let op_outn = v(outn)
+let op_vgp = v(vgp)
+let op_xp = v(xp)
+let op_sp = v(sp)
+let op_cmi = v(cmi)
+let op_vcas = v(vcas)
+let op_eo = v(xcm.eo)
+let op_gt = v(xbias.gt)
+let op_vn = v(xbias.vn)
+echo "op_outp_v = $&op_outp"
+echo "op_outn_v = $&op_outn"
+echo "op_vgp_v = $&op_vgp"
+echo "op_xp_v = $&op_xp"
+echo "op_sp_v = $&op_sp"
+echo "op_cmi_v = $&op_cmi"
+echo "op_vcas_v = $&op_vcas"
+echo "op_eo_v = $&op_eo"
+echo "op_gt_v = $&op_gt"
+echo "op_vn_v = $&op_vn"
 alter VBP ac = 1
 alter VBN ac = -1
 ac dec 20 1k 2g
@@ -82,6 +139,41 @@ ac dec 20 10 2g
 alter VBB ac = 0
 alter IBB ac = 1
 ac dec 20 10 2g
+alter IBB ac = 0
+alter VS2P ac = 1
+ac dec 20 1k 2g
+alter VS2P ac = 0
+alter VO2N ac = 1
+ac dec 20 1k 2g
+setplot ac8
+let w = 2*pi*frequency
+let yself = -ac7.i(vs2p)
+let y21 = ac8.i(vs2p)
+let ycore = -ac1.i(vbp)/ac1.v(vgp)
+let ccore = 1e12*imag(ycore)/w
+let cf = 1e12*imag(y21)/w
+let cself = 1e12*imag(yself)/w
+let gf = real(y21)
+let gs = real(yself)
+meas ac ccorem find ccore at=1e6
+meas ac cfm find cf at=1e6
+meas ac cselfm find cself at=1e6
+meas ac gfm find gf at=1e4
+meas ac gsm find gs at=1e4
+let cnet = cselfm-cfm
+let csum = ccorem+cnet
+let rf = 1e-3/abs(gfm)
+let rin = 1e-3/(gsm-abs(gfm))
+let tin = rin*csum
+let tf = rf*cfm
+echo "c_core_pf = $&ccorem"
+echo "c_net_pf = $&cnet"
+echo "c_sum_pf = $&csum"
+echo "cf_pf = $&cfm"
+echo "rf_kohm = $&rf"
+echo "rin_kohm = $&rin"
+echo "tau_in_ns = $&tin"
+echo "tau_f_ns = $&tf"
 setplot ac6
 let tvb = -ac5.v(bsd)/(ac5.v(bsd)+1)
 let tib = (1+ac6.i(vbb))/(-ac6.i(vbb))

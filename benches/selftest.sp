@@ -2,22 +2,23 @@ alder-drive selftest: the whole driver with the sequencer, normal gain then test
 * The specification, sections 3 and 4: test-mode outputs within 2% of measured gain times
 * the applied input; shorted input within 10 mV of zero. In one run: the gain in normal
 * mode from the 400 ohm source (a DC step +0.25 -> -0.25 V differential, settled values
-* at 0.95 us and 1.95 us), then TEST rises at 2.1 us: SHORT, PLUS, MINUS (64 clocks each
+* at 1.95 us and 2.95 us, after the driver has left the zero state that the operating point
+* finds with the sequencer's outputs at 0), then TEST rises at 3.1 us: SHORT, PLUS, MINUS (64 clocks each
 * of the 10 MHz bench clock), each phase's output read 100 ns before that phase's select
 * falls. Applied input: the strings' open-circuit tap difference, +-0.25 V x VREF12/1.2 V.
 .include benches/front.inc
 VDD vdd 0 {vdd}
 VEN en0 0 {vdd}
-VTEST test0 0 pwl(0 0 2.1u 0 2.101u {vdd})
+VTEST test0 0 pwl(0 0 3.1u 0 3.101u {vdd})
 VTRK trk0 0 {vdd}
-VSP sp0 0 pwl(0 1.025 1u 1.025 1.001u 0.775)
-VSN sn0 0 pwl(0 0.775 1u 0.775 1.001u 1.025)
+VSP sp0 0 pwl(0 1.025 2u 1.025 2.001u 0.775)
+VSN sn0 0 pwl(0 0.775 2u 0.775 2.001u 1.025)
 .save v(vhalf) v(outp) v(outn) v(xdut.selz) v(xdut.selp) v(xdut.selm) v(done)
 .control
-tran 0.5n 22.5u
+tran 0.5n 23.5u
 let vd = v(outp)-v(outn)
-meas tran vpos find vd at=0.95u
-meas tran vneg find vd at=1.95u
+meas tran vpos find vd at=1.95u
+meas tran vneg find vd at=2.95u
 meas tran tz when v(xdut.selz)=v(vhalf) fall=1
 meas tran tp when v(xdut.selp)=v(vhalf) fall=1
 meas tran tm when v(xdut.selm)=v(vhalf) fall=1
