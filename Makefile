@@ -10,7 +10,7 @@
 #   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
 #                   samples (sweeps/mismatch.toml), outside CI; writes doc/mismatch.md
 
-CONFIGS := signoff/alder_drive.toml
+CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
 BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup
 
 .PHONY: all run test tt signoff pending crossings mismatch

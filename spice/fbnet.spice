@@ -19,12 +19,12 @@ XRI5 INN RI5 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRI6 RI5 RI6 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRI7 RI6 RI7 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRI8 RI7 RIN VSS sky130_fd_pr__res_high_po_0p69 l=4
-* Rf = 8 units in series + seven parallel strings of three units (3/7 unit): 8.43 units,
-* 20.3 kohm tt, ideal ratio 2.065. Centred on the driver's own gain spread over the four
-* corners (gain bench, 2026-12-22): 8.4 units gave 1.9958 tt, 1.9844 ss_hot, 1.9937
-* ff_cold, 2.0005 ss_cold (centre 1.9925); 8.43 units move the whole spread up by 0.34%
-* to centre on 2.00 (the plan, section 3 "Gain"). The SAR switch's pedestal is not in it
-* (the design review, R13).
+* Rf = 8 units in series + seven parallel strings of two units (2/7 unit): 8.29 units,
+* 19.96 kohm tt, ideal ratio 2.030. Centred on the driver's own gain spread over the four
+* corners (the plan, section 3 "Gain"; the SAR switch's pedestal is not in it, the design
+* review, R13): with the 160/1 output PMOS the DC loop gain rose to 36..41 dB, and 8.43
+* units gave 2.0324 tt, 2.0294 ss_hot, 2.0289 ff_cold, 2.0425 ss_cold, 2.0062 at ff, 1.62 V,
+* 125 C (gain bench, 2026-12-22); 8.29 units move the spread down by 1.7%.
 * OUTN -> VGP side
 XRF1 OUTN RFA1 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF2 RFA1 RFA2 VSS sky130_fd_pr__res_high_po_0p69 l=4
@@ -35,26 +35,19 @@ XRF6 RFA5 RFA6 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF7 RFA6 RFA7 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF8 RFA7 RFA8 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFAP0A RFA8 RFAP0M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP0B RFAP0M RFAP0N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP0C RFAP0N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP0B RFAP0M RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFAP1A RFA8 RFAP1M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP1B RFAP1M RFAP1N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP1C RFAP1N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP1B RFAP1M RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFAP2A RFA8 RFAP2M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP2B RFAP2M RFAP2N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP2C RFAP2N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP2B RFAP2M RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFAP3A RFA8 RFAP3M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP3B RFAP3M RFAP3N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP3C RFAP3N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP3B RFAP3M RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFAP4A RFA8 RFAP4M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP4B RFAP4M RFAP4N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP4C RFAP4N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP4B RFAP4M RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFAP5A RFA8 RFAP5M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP5B RFAP5M RFAP5N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP5C RFAP5N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP5B RFAP5M RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFAP6A RFA8 RFAP6M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP6B RFAP6M RFAP6N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFAP6C RFAP6N RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFAP6B RFAP6M RFAE VSS sky130_fd_pr__res_high_po_0p69 l=4
 * OUTP -> VGN side
 XRF11 OUTP RFB1 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF12 RFB1 RFB2 VSS sky130_fd_pr__res_high_po_0p69 l=4
@@ -65,26 +58,19 @@ XRF16 RFB5 RFB6 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF17 RFB6 RFB7 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRF18 RFB7 RFB8 VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFBP0A RFB8 RFBP0M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP0B RFBP0M RFBP0N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP0C RFBP0N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP0B RFBP0M RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFBP1A RFB8 RFBP1M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP1B RFBP1M RFBP1N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP1C RFBP1N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP1B RFBP1M RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFBP2A RFB8 RFBP2M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP2B RFBP2M RFBP2N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP2C RFBP2N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP2B RFBP2M RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFBP3A RFB8 RFBP3M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP3B RFBP3M RFBP3N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP3C RFBP3N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP3B RFBP3M RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFBP4A RFB8 RFBP4M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP4B RFBP4M RFBP4N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP4C RFBP4N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP4B RFBP4M RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFBP5A RFB8 RFBP5M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP5B RFBP5M RFBP5N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP5C RFBP5N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP5B RFBP5M RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
 XRFBP6A RFB8 RFBP6M VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP6B RFBP6M RFBP6N VSS sky130_fd_pr__res_high_po_0p69 l=4
-XRFBP6C RFBP6N RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
+XRFBP6B RFBP6M RFBE VSS sky130_fd_pr__res_high_po_0p69 l=4
 * Cf across each Rf (cap_mim_m3_1 12 x 12 um: 0.295 pF tt, 0.334 cap high, 0.259 cap low)
 * for Rf Cf = (Rs + Rin + Ron) C_sum (the design review, R5, R18). C_sum, the summing node's
 * capacitance with the RIP and RFAE nodes behind S_n and RSW (scratch ac deck at 5 MHz:
