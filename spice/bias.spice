@@ -40,11 +40,13 @@ XMIBC IBC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd
 * 7.5 um fingers like the pair's) at the pair's current density (15/0.5 at I_R/8 against
 * 120/0.5 at I_R), follows VOCM (the input and output CM, 0.9 V, where the summing nodes sit)
 * to RSN = VOCM - VGS(pair), the pair's source potential, body effect and temperature
-* included. On it: RM (6 load units, 1.5 RL) and XMCD, the cascode's device at its density
+* included. On it: RM (5 load units, 1.25 RL) and XMCD, the cascode's device at its density
 * (2.5/0.5 at I_K = I_R/4 against 10/0.5 at I_R), diode-connected above RM so its body bias
 * matches the cascode's: VCAS = RSN + I_K RM + VGS(XMCD), and the pair keeps VDS = I_K RM
-* = 3 VSG(XMPR)/8, 0.2..0.33 V over the corners, at least 88 mV above its Vdsat at both
-* HD3 crests (4 units left 43 mV at ff, 1.62 V, 125 C; headroom bench, 2026-12-22). I_K comes from the tail
+* = 5 VSG(XMPR)/16, 0.17..0.27 V over the corners. The pair's and the cascode's margins
+* share it: 4 units left the pair 43 mV above Vdsat at ff, 1.62 V, 125 C, 6 units left the
+* cascode 25 mV at ss, 1.62 V, -40 C with res low; 5 units keep both >= 67 mV at the
+* corners and crossings (headroom bench, 2026-12-22). I_K comes from the tail
 * line: XMKN (6/1 against the tails' 33/1, 0.25 I_R) feeds the PMOS mirror XMKP/XMKS
 * (pfet_01v8: an lvt mirror leaked 0.19 uA at ff, 125 C in power-down), which sources I_K
 * into the stack; XMKR (9/1, 0.375 I_R) returns I_K and the replica's I_R/8 out of RSN, the
@@ -63,8 +65,7 @@ XRM1 VM RM1 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM2 RM1 RM2 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM3 RM2 RM3 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM4 RM3 RM4 VSS sky130_fd_pr__res_high_po_1p41 l=16
-XRM5 RM4 RM5 VSS sky130_fd_pr__res_high_po_1p41 l=16
-XRM6 RM5 RSN VSS sky130_fd_pr__res_high_po_1p41 l=16
+XRM5 RM4 RSN VSS sky130_fd_pr__res_high_po_1p41 l=16
 XMRS VDD VOCM RSN VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
 XMKR RSN GT VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74
 * servo: XMRC's gate on VCAS keeps the replica tail's VDS near the tails'. XMDT (24/1) loads

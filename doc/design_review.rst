@@ -1,0 +1,170 @@
+=====================================
+alder-drive: design review table
+=====================================
+
+One row for each finding of the design review of the plan (R1 to R9, by hand calculation
+before any circuit), of the review of the first whole circuit (R10 to R14, from its
+netlists and traces), of the review of the repairs (R15 to R19, by reading), and for each
+of the two cases of the second review of the plan. Figures name their runs; "sweep" means
+``signoff sim signoff/alder_drive.toml BENCH --corner C`` at tt, ss_hot, ff_cold and
+ss_cold and at the crossing ff, 1.62 V, 125 C (``--corner ff_cold --at vdd=1.62 --at
+temp=125``), schematic with estimated wire loads except the core, which runs from its
+extracted layout, 2026-12-22. The whole run's figures are in the README.
+
+Severity: critical (a binding row fails), serious (a row fails at a corner or crossing, or
+a figure is judged wrongly), minor (a budget or a second-order error).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 32 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - ss_cold: a beta-multiplier's I RL falls to 0.5..0.7 V while the output PMOS's VSG
+       rises to 0.85 V; the outputs fall to VSS; at ss_hot the injector takes over half the
+       tail.
+     - critical
+     - Tails from a replica servo in bias (I_R RL = VSG of a 1/20 replica of the output
+       PMOS at the sinks' density); the injector trims only.
+     - loops prints inj_share_pct: 24.2..25.7% over the corners and 25.4% at the crossing
+       (sweep); row pm_bias (75.6..82.4 deg); gain and main at every corner.
+   * - R2
+     - ss_cold: the NMOS normal switch at the 0.9 V summing node nearly off; G 1.84..1.87.
+     - critical
+     - Always-on replica switch RSW (half width, same devices and gate drive) at the
+       summing-node end of Rf; both PMOS-led since R10.
+     - gain 1.995..2.009 over the corners, 1.973 at the crossing (sweep); main; crossing
+       ss_cold with res low in ``make crossings`` (doc/crossings.md).
+   * - R3
+     - ss_hot: resistor-loaded stages give T 26..34 dB; gain error 5%, HD3 barely
+       suppressed.
+     - serious
+     - The second stage carries the gain (cascoded sinks, light feedback load); since R10
+       the output PMOS is 160/1 for its output resistance; Rf centred on the spread.
+     - loops prints t_dm_10k_db: 36.2 dB ss_hot, 38.4 tt, 39.6 ff_cold, 40.9 ss_cold, 33.7
+       at the crossing (sweep); gain and hd3 at ss_hot.
+   * - R4
+     - CM loop: RC zero, crossover and wake don't fit; 30 dB leaves 90 mV of CM error at
+       ss_hot.
+     - serious
+     - Cascoded error amplifier (CM loop gain >= 50 dB); RC 19 kohm / 6.1 pF, zero at
+       1.4 MHz, crossover 4.2..11.4 MHz; wake served by the precharge (R12). The plan's
+       RC of 30..50 ns is not kept: with the 160/1 output PMOS on XP/XN, RC = 84 ns gave
+       pm_cm 57.7 deg at the crossing.
+     - Row pm_cm: 63.3..67.3 deg over the corners, 63.7 at the crossing; loops prints
+       cm_err_mv (<= 1.1 mV at the corners, 3.0 mV at the crossing) and fc_cm_hz (sweep).
+   * - R5
+     - ss_hot: output pole at 3 fc and a 0.8 pF summing node cost 25 deg; PM 55..58 deg.
+     - serious
+     - Cf across each Rf; output pole above 6 fc.
+     - Row pm_dm: 70.5..86.2 deg (sweep); settle at ss_hot 78 ns with the extracted core.
+   * - R6
+     - PLUS/MINUS: a single string's mutual resistance moves test gain by percents.
+     - serious
+     - Two mirrored strings, one a summing node, each tap path equal to Rs + Rin.
+     - Row selftest_gain: 0.08..0.69% over the corners, 0.20% at the crossing (sweep).
+   * - R7
+     - Supply ramp with EN high: the sequencer stays unknown; S_n and taps half on.
+     - serious
+     - reset = NOT(EN AND RDY), asynchronous assert, synchronous release; SELN decoded.
+     - tests/seq_tb.sv (``make seq-test``, a case where EN never falls); main with EN high
+       through a 10 us ramp, row no_zero_state. The signoff seq bench is not built yet
+       (signoff/pending).
+   * - R8
+     - A 1/wc single pole misses the transistors by over 15% away from PM 60..66 deg.
+     - serious
+     - The model's pole is the slowest closed-loop real part, from fc and PM measured at
+       the corner, plus slew, plus Rf Cf (R18).
+     - Not built yet: the model (signoff/pending, model_settle).
+   * - R9
+     - ss_cold: tails of 100..150 um2 slow the bias start-up past 500 ns.
+     - serious
+     - Tails 33/1 on their own diode leg; start-up legs kick VN, VP and SD while X is high.
+     - Row startup: 75.6..165.8 ns over the corners, 111 ns at the crossing (sweep).
+   * - R10
+     - hd3 -36.5 dBc at ss_cold, -47.8 at ss_hot: S_n and RSW (lvt NMOS at threshold)
+       carry the whole signal current.
+     - critical
+     - PMOS-led switches: S_n pfet_01v8_lvt 52/0.35, Ron <= 4.8% of Rs + Rin at every
+       corner and at the crossing; RSW 26/0.35. At 125 C the rest was the output PMOS's
+       falling output resistance at the top crest: 160/1 (-61.2 -> -71.6 dBc at ss_hot).
+     - Rows hd3 and hd3_stretch: -87.1 tt, -71.6 ss_hot, -94.2 ff_cold, -80.8 ss_cold
+       (sweep); -66.1 dBc at the crossing meets -63 but not the -70 bar there (listed).
+   * - R11
+     - ss_cold: pair VDS 53 mV (VCAS 1.077 V, an lvt diode on resistors to VSS).
+     - critical
+     - VCAS = (the pair's source) + I_K RM + VGS(cascode replica), the pair's source taken
+       from a static replica (the pair's device at its density, following VOCM) with the
+       stack's current returned from the same node. Referring it to CMI itself coupled
+       CMI's moves into the cascodes (settle at ss_hot 149 ns).
+     - Row headroom (signoff/headroom.toml, >= 50 mV): min_margin_mv 66..162 over the
+       corners, 66 at the crossing; hd3 at ss_cold -80.8 dBc (sweep).
+   * - R12
+     - Wake at ss_cold 996 ns: EO, parked at VDD, slews 1 V into the RC capacitor; the
+       bias takes 250 ns.
+     - serious
+     - A precharge window (80..140 ns after RDY) joins EO to a diode replica of MINJ at 2x
+       fed 2x the planned injection; start-up kicks for the bias.
+     - Row wake (bench starts with EO at VDD, prints cm_err_100ns_mv): 67..241 ns over the
+       corners, 138 ns at the crossing (sweep); planted fault circuit_precharge_open
+       (1074 ns at ss_cold).
+   * - R13
+     - main at tt: the SAR switch's charge injection (+2.1%) absorbed by re-centring Rf.
+     - serious
+     - main judges the sample at the SAR clock's edge and prints pedestal_mv apart; Rf
+       centred on the driver's own gain.
+     - Rows main and main_tt; gain (R2's figures).
+   * - R14
+     - selftest zero_mv 1e-10 mV: judged on a nominal circuit only.
+     - serious
+     - Selftest in a 20-sample mismatch run at ss_cold; offset design target 1.5 mV sigma.
+     - ``make mismatch`` (doc/mismatch.md); row offset (20 samples at tt in CI).
+   * - R15
+     - Bottom-plate sampling would leave 0.5..0.7 V of differential error on the plates.
+     - serious
+     - Not used: the sample is read at the sampling instant (R13).
+     - main.
+   * - R16
+     - A held injector gate is undefined at power-on and leaks away at 125 C.
+     - serious
+     - The precharge of R12 sets EO at every wake; nothing is held in power-down.
+     - wake starts from EO at VDD (the state after power-on or a long power-down).
+   * - R17
+     - SHORT reads two strings' mismatch: 4.8..6.2 mV sigma at the output.
+     - serious
+     - SHORT takes both summing nodes from one 0.900 V node through equal paths; taps
+       selected on the string side (one test switch a summing node); strings of four-unit
+       slots (0.26% sigma on the applied 0.25 V).
+     - selftest in ``make mismatch`` (doc/mismatch.md); row selftest_zero.
+   * - R18
+     - Cf turns the summing-node pole into a real pole outside the loop.
+     - serious
+     - Rf Cf carried as a pole in the settling budget and in the model. The plan's
+       (Rs + Rin) C_sum <= 3..4 ns is not met: 6.1 ns at tt. The core alone is 2.9 ns, and
+       PMOS switches with Ron <= 5% of Rs + Rin add 0.24..0.32 pF whatever Rin is, since
+       Ron C of the lvt PMOS is fixed; settling still meets its row with margin.
+     - loops prints c_sum_pf (0.60 pF tt), tau_in_ns (6.1) and tau_f_ns (5.8); settle
+       29..78 ns over the corners (sweep). Listed in signoff/pending (c_sum_budget).
+   * - R19
+     - A VCAS stack's 5 uA into one tail node: 3 mV between SP and SN.
+     - minor
+     - The stack's current enters and leaves the replica's own node (R11); nothing enters
+       the tails or CMI.
+     - Row offset; loops inj_share_pct.
+   * - Second review, case 1
+     - Both outputs at VSS: Rf holds the summing nodes low, pair and tails collapse, the
+       bias stays healthy.
+     - critical
+     - A starter in the core pulls XP/XN down while both outputs are low.
+     - Rows no_zero_state (main, after a 10 us ramp with EN high) and zero_state_release
+       (zerostate: a bench clamp holds both outputs at VSS, then lets go), every corner.
+   * - Second review, case 2
+     - The running clock keeps the sequencer drawing current in power-down, unseen by ipd.
+     - serious
+     - CLK AND EN in a kit and2 ahead of the sequencer.
+     - ipd; the sequencer's leakage from its routed netlist is not built yet
+       (signoff/pending, ipd_sequencer).

@@ -42,7 +42,70 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 8. **main 4.03% at tt, 4.45% at ss_hot** (second whole run). Cause: the gain's spread was
    centred at 2.006, and the SAR switch's charge injection adds about 2% to the held sample.
    Fix: Rf 8.4 units: main 2.7..3.6% over the corners, gain 1.940..2.045.
-9. **HD3 -47.8 dBc at ss_hot and -36.5 dBc at ss_cold** (third whole run): not fixed yet;
-   listed in signoff/pending with its figures.
+9. **HD3 -47.8 dBc at ss_hot and -36.5 dBc at ss_cold** (third whole run). Cause: the
+   NMOS signal switches at threshold at 1.62 V (review R10), the pair in triode (R11) and,
+   at 125 C, the output PMOS (18 below). Fix: PMOS-led switches, VCAS from the pair's
+   source, output PMOS 160/1.
 10. **fft.py refused an ngspice record** (hd3 at ss_cold): wrdata wrote a breakpoint's time
    twice. Fix: equal times are merged (the later sample kept) in both tools, with a test.
+11. **main read 11% high at tt after the SAR switch was enlarged to meet Ron <= 300 ohm**
+   (`signoff sim ... main --corner tt`, 2026-12-22). Cause: the sample was read when the
+   switch's NMOS gate crossed VDD/2, but its PMOS gate is driven first and had already
+   turned off, dumping a level-dependent charge (+50 mV differential at 40/0.15 + 80/0.35).
+   Fix: the sample is read at the SAR clock's edge at the switch drivers' input, before
+   either gate moves; the SAR switch's pedestal is printed apart (review R13).
+12. **Core layout, first LVS: two RZ ends and the XST2 gate open** (`signoff run
+   signoff/core.toml`). Cause: met2 tracks stopped short of the met3 straps above them.
+   Fix: tracks run to the straps' columns. **First DRC: KLayout psdm.1 at the tap ring's
+   corners** (side strips' implant 0.05 um short): one psdm over each side strip's height.
+   **Magic LU.2**: the starter's n-diffusions over 15 um from a tap: a local p-tap.
+   **Unequal summing-node wiring** (VGP 25.3 fF, VGN 28.5 fF extracted): both pair rows
+   had XM1's tracks nearest; row 2's bands mirrored (26.87 / 26.92 fF).
+13. **Test gain 1.74% off at ss_cold** (selftest, after the PMOS-led test mux). Cause: the
+   0.775 V tap sits at 0.85 V under load, where an lvt NMOS select is 300 ohm at ss_cold.
+   Fix: a transmission gate there (0.67% afterwards).
+14. **Cf sized for a 0.2 pF summing node**: measured 0.32 pF with the first switches and
+   0.53..0.60 pF with the PMOS-led ones. Fix: Cf 12 x 12 from the measurement; the loops
+   bench now prints C_sum and Rf Cf (review R18).
+15. **Output sinks in triode** (headroom bench: -55 mV at ss_hot, 8 mV at ss_cold). Cause:
+   RBC 2.4 kohm. Fix: 10.3 kohm, then 12.7 kohm for 125 C at 1.62 V. **Sink current
+   172..257 uA over the corners** (IBO from the reference alone, which falls at cold):
+   IBO = I_ref + 0.21 I_R. **pm_bias 57 deg at ff_cold** after new gates on the tail line:
+   XMDT 24/1, XME 6/2. **Servo start about 300 ns at ss_cold**: a strong X-gated pull-down
+   of SD while the reference starts (holding SD at VSS leaked 0.65 uA more at ff, 125 C).
+16. **Wake precharge, first versions**: a 2/0.15 gate slewed EO at only 19 uA; the replica on
+   EO itself cost pm_cm (61.6 deg at ff_cold); the error amplifier switched off during the
+   window left the CM 150..400 mV off at release. Fix: the replica on its own node behind a
+   6/0.15 transmission gate, the error amplifier left on.
+17. **settle at ss_hot 149 ns** (110.7 before) with VCAS referred to CMI. Cause: the stack
+   followed CMI's moves during a step into the cascode gates and the servo's replica
+   cascode, and the CM loop carried them out with its slow RC; a capacitor on VCAS cost
+   pm_cm 3..8 deg (57.7 deg at ss_hot with 2 pF). Fix: VCAS from a static replica of the
+   pair's source following VOCM: settle 78 ns at ss_hot.
+18. **hd3 -61.2 dBc at ss_hot and -51.4 at ff, 1.62 V, 125 C** after the switch repair
+   (linear-resistor switches in a scratch copy gave the same: not the switches). Cause:
+   the 50/0.5 output PMOS, 87 mV out of triode at the top crest, its output resistance
+   falling there; at 125 C the loop (30 dB) could not suppress it. Headroom alone (80/0.5,
+   RM 6 units, RBC 12.7 kohm) gave -66.7 / -62.0. Fix: 160/1 (loop gain +6 dB): -71.6 /
+   -66.1 dBc. The crossing still misses the -70 bar of the plan (listed).
+19. **Output CM 29 mV high at ff, 1.62 V, 125 C** (loops at that crossing). Cause: EO's
+   power-down switch, an lvt PMOS 1/0.35, leaked 0.44 uA into the loop's high-impedance
+   node, and the error pair (lvt 1/4) needed 0.8 V of VGS, leaving its tail in triode at
+   0.10 V (15 uS). Fix: pfet_01v8 1/0.5 there, error pair 2/4 on a 6/1 tail: -3.0 mV.
+20. **pm_cm 58.6 deg at ff_cold** (the wider error pair raised the CM crossover to 17.9 MHz),
+   then **56.7 deg** with the 160/1 output PMOS on XP/XN. Fix: RC 19 kohm / 6.1 pF (zero
+   at 1.4 MHz): 63.3..67.3 deg. **pm_bias 43.8 deg at ff_cold** with a 16/1 replica of
+   the output PMOS: the replica at 1/20 (8/1) and CD 36 x 36: 75.6..82.4 deg.
+21. **settle and selftest read an unsettled driver at ss_cold** (selftest err 9.1%, settle's
+   step 0.51 V). Cause: the benches' operating point has the sequencer's d_cosim outputs
+   at 0, so SELN is low and the inputs open, and it settles in the zero state; with the
+   6.1 pF RC the driver needs about 0.9 us to leave it at ss_cold (no precharge: RDY is
+   already high). Fix: settle, selftest and offset measure after 2 us; the zero_state
+   rows hold the release itself.
+22. **loops reached its operating point only through the transient fallback.** Cause: the
+   unpowered dummy bias's VOCM gate node floated (singular matrix), and without hints
+   gmin and source stepping fail. Fix: that node tied, nodesets at the working point, and
+   the node voltages printed.
+23. **Cascode 25 mV above Vdsat at ss, 1.62 V, -40 C with res low** (`make crossings`,
+   headroom row missed there). Cause: RM of 6 units gave the pair's margin at 125 C from
+   the cascode's at cold. Fix: RM 5 units: both >= 67 mV at the corners and crossings.
