@@ -11,7 +11,7 @@
 #                   samples (sweeps/mismatch.toml), outside CI; writes doc/mismatch.md
 
 CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
-BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup
+BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup zerostate
 
 .PHONY: all run test tt signoff pending crossings mismatch
 all: rtl
@@ -34,7 +34,7 @@ crossings: rtl layout
 	-signoff run sweeps/crossings.toml --out build/signoff/crossings
 	@echo "== table: build/signoff/crossings/spec/table.md (record it in doc/crossings.md)"
 
-MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml` (ss_cold, 20 samples), $(shell date +%F)
+MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml` (ss_cold, 20 samples, every cell as its schematic), $(shell date +%F)
 mismatch: rtl layout
 	-signoff run sweeps/mismatch.toml --out build/signoff/mismatch
 	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch/spec/values.csv \

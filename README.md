@@ -21,21 +21,34 @@ INN --Rin--o--S_n--+-- VGN                  [cmfb]          [testmux]-----[seq] 
    VGP,VGN -> XP,XN (first-stage drains)  <-- CMI (degeneration midpoint) <-- injected current
             [outstage] PMOS CS + cascoded NMOS sinks: XP->OUTP, XN->OUTN
    OUTP --Rf--> VGN     OUTN --Rf--> VGP      Miller: OUTP--CC--RZ--XP, OUTN--CC--RZ--XN
-   [bias] beta-multiplier + start-up, tail replica servo, VCAS, IBO, IBC, RDY
+   [bias] beta-multiplier + start-up, tail replica servo, VCAS from a replica of the
+          pair's source, IBO, IBC, IPC (wake precharge), RDY
+   [cmfb] error amplifier, injector MINJ, series RC, wake precharge of MINJ's gate after RDY
    [enbuf] EN -> ENI/ENB for every power-down switch (kit inverters)
 ```
 
+Signal switches are PMOS-led (S_n and the test switches pfet_01v8_lvt 52/0.35, the replica
+RSW 26/0.35); each summing node carries S_n, RSW and one test switch, and SHORT takes both
+summing nodes from one 0.900 V node.
+
 Files: `spice/` one leaf cell a file (core, outstage, cmfb, bias, fbnet, testmux, enbuf),
-the top `spice/alder_drive.spice` (wiring and estimated wire loads) and `spice/seq.spice`
-(the sequencer `rtl/alder_seq.sv` in ngspice through d_cosim/Icarus); `benches/` plain
-ngspice decks; `tools/` the settling and FFT measurements and the gm/ID table generator
-(`doc/gmid/`, generated); `tests/` pytest cases and the sequencer's Icarus bench;
-`signoff/` the sign-off configuration, the locked limits' copy and `signoff/pending`;
-`doc/failures.md` design failures; `doc/design_review.rst` the review table.
+the top `spice/alder_drive.spice` (wiring and estimated wire loads of the cells not drawn)
+and `spice/seq.spice` (the sequencer `rtl/alder_seq.sv` in ngspice through d_cosim/Icarus);
+`layout/core.py` the drawn gain-stage core (gdstk; `make layout` writes
+build/layout/core.gds, `make layout-png` the picture doc/core_layout.png); `benches/` plain
+ngspice decks; `tools/` the settling and FFT measurements, the wrdata reader, the mismatch
+table and the gm/ID table generator (`doc/gmid/`, generated); `tests/` pytest cases, the
+sequencer's Icarus bench and the planted faults (`tests/faults/`); `signoff/` the sign-off
+configurations (alder_drive: every row, with the core extracted; core: the drawn core's
+DRC, LVS and its own row; headroom: the stacked devices' margins on the schematic), the
+locked limits' copy and `signoff/pending`; `sweeps/` the crossings and the mismatch run,
+outside CI; `doc/` failure notes, the design review table (`doc/design_review.rst`), the
+crossings and mismatch records and the layout picture.
 
 ## Tools the project needs
 
-ngspice (with XSPICE d_cosim), Icarus Verilog, yosys, Python 3 with numpy and pytest, the
+ngspice (with XSPICE d_cosim), Icarus Verilog, yosys, Magic, netgen and KLayout (the
+sign-off's DRC and LVS of the drawn core), Python 3 with numpy, pytest and gdstk, the
 SKY130 kit under `$PDK_ROOT`, and the machine's sign-off command `signoff`. `signoff run`'s
 last line is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means all that
 failed is listed in `signoff/pending`; SIGNOFF FAIL means something failed that is not.
