@@ -92,8 +92,9 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - PMOS-led switches: S_n pfet_01v8_lvt 52/0.35, Ron <= 4.8% of Rs + Rin at every
        corner and at the crossing; RSW 26/0.35. At 125 C the rest was the output PMOS's
        falling output resistance at the top crest: 160/1 (-61.2 -> -71.6 dBc at ss_hot).
-     - Rows hd3 and hd3_stretch: -87.1 tt, -71.6 ss_hot, -94.2 ff_cold, -80.8 ss_cold
-       (sweep); -66.1 dBc at the crossing meets -63 but not the -70 bar there (listed).
+     - Rows hd3 and hd3_stretch (the README gives the four corners, extracted core);
+       -72.1 dBc at ss_hot (sweep); -66.6 dBc at the crossing ff 1.62 V 125 C meets -63 but
+       not the plan's -70 bar there (signoff/pending, hd3_crossing).
    * - R11
      - ss_cold: pair VDS 53 mV (VCAS 1.077 V, an lvt diode on resistors to VSS).
      - critical
@@ -101,8 +102,9 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        from a static replica (the pair's device at its density, following VOCM) with the
        stack's current returned from the same node. Referring it to CMI itself coupled
        CMI's moves into the cascodes (settle at ss_hot 149 ns).
-     - Row headroom (signoff/headroom.toml, >= 50 mV): min_margin_mv 66..162 over the
-       corners, 66 at the crossing; hd3 at ss_cold -80.8 dBc (sweep).
+     - Row headroom (signoff/headroom.toml, >= 50 mV; the README gives the four corners):
+       94 mV ss_hot, 110 ss_cold, 71 at ff 1.62 V 125 C, 67.7 at ss 1.62 V -40 C res low
+       (``make crossings``); hd3 at ss_cold -80.8 dBc (sweep).
    * - R12
      - Wake at ss_cold 996 ns: EO, parked at VDD, slews 1 V into the RC capacitor; the
        bias takes 250 ns.
@@ -122,7 +124,9 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - selftest zero_mv 1e-10 mV: judged on a nominal circuit only.
      - serious
      - Selftest in a 20-sample mismatch run at ss_cold; offset design target 1.5 mV sigma.
-     - ``make mismatch`` (doc/mismatch.md); row offset (20 samples at tt in CI).
+     - ``make mismatch`` (doc/mismatch.md): zero_mv mean 3.3 mV, sigma 3.0, worst 11.5 mV;
+       err_pct mean 1.6%, worst 3.25%: the self-test misses its limits on some samples at
+       ss_cold (signoff/pending, selftest_mismatch); row offset (20 samples at tt in CI).
    * - R15
      - Bottom-plate sampling would leave 0.5..0.7 V of differential error on the plates.
      - serious
@@ -139,7 +143,8 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - SHORT takes both summing nodes from one 0.900 V node through equal paths; taps
        selected on the string side (one test switch a summing node); strings of four-unit
        slots (0.26% sigma on the applied 0.25 V).
-     - selftest in ``make mismatch`` (doc/mismatch.md); row selftest_zero.
+     - selftest in ``make mismatch`` (doc/mismatch.md: the SHORT output's spread is the
+       amplifier's offset, twice the input-referred); row selftest_zero.
    * - R18
      - Cf turns the summing-node pole into a real pole outside the loop.
      - serious
