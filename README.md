@@ -63,40 +63,66 @@ failed is listed in `signoff/pending`; SIGNOFF FAIL means something failed that 
 
 ## Results
 
-Made by `signoff run signoff/alder_drive.toml` on 2026-12-22, schematic with estimated
-wire loads (no extracted core yet). Corners: tt 1.8 V 27 C; ss_hot 1.62 V 125 C res/cap high;
-ff_cold 1.98 V -40 C res/cap low; ss_cold 1.62 V -40 C res/cap high.
+Made by `bash .ci/run` in a fresh clone (`make test`: `signoff run` on signoff/alder_drive.toml,
+signoff/headroom.toml and signoff/core.toml) on 2026-12-22. In signoff/alder_drive.toml the
+gain-stage core runs from its drawn layout, extracted by Magic (capacitance only: 295 fF of
+wiring); every other cell is its schematic with estimated wire loads, which is why signoff
+labels the rows "on the schematic". Corners: tt 1.8 V 27 C; ss_hot 1.62 V 125 C res/cap
+high; ff_cold 1.98 V -40 C res/cap low; ss_cold 1.62 V -40 C res/cap high. Verdicts:
+alder_drive SIGNOFF OPEN (every failing item is in signoff/pending: the model, the
+sequencer's bench and flow), headroom SIGNOFF PASS, core SIGNOFF PASS (zero Magic and
+KLayout DRC errors, LVS match, its planted layout fault caught).
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | state |
 |---|---|---|---|---|---|---|
-| gain | 1.92..2.08 V/V | 2.018 | 2.045 | 1.997 | 1.94 | met |
-| settle | <= 150 ns | 43.8 | 110.7 | 32.19 | 87.99 | met |
-| hd3 | <= -63 dBc | -83.51 | -47.8 | -89.76 | -36.48 | missed at ss_hot, ss_cold (pending) |
-| wake | <= 1000 ns | 617.8 | 932.4 | 389.2 | 996 | met (ss_cold by 4 ns only) |
-| idd | <= 1.2 mA (tt) | 0.7769 | - | - | - | met |
-| selftest_gain | <= 2 % | 0.1225 | 0.3781 | 0.2456 | 0.2168 | met |
-| selftest_zero | <= 10 mV | 1.044e-10 | 2.703e-07 | 7.325e-07 | 2.017e-10 | met |
-| main | <= 4 % | 2.976 | 3.618 | 2.735 | 3.287 | met |
-| pm_dm | >= 60 deg | 74.25 | 74.55 | 70.46 | 61.67 | met |
-| pm_cm | >= 60 deg | 67.17 | 68.03 | 64.9 | 68.67 | met |
-| pm_bias | >= 60 deg | 66.06 | 69.44 | 62.13 | 65.5 | met |
-| startup | <= 500 ns | 151.3 | 195.3 | 119.5 | 407.6 | met |
-| offset (sigma, 20 seeded samples, tt) | <= 3 mV | 2.347 | - | - | - | met |
-| ipd (stretch, ff_cold at 125 C) | <= 1 uA | - | - | 9.399 | - | missed (stretch) |
+| gain (core extracted) | 1.92..2.08 V/V | 1.999 | 1.996 | 1.995 | 2.009 | met |
+| settle (core extracted) | <= 150 ns | 47.4 | 75.7 | 27.7 | 66.4 | met |
+| hd3 (core extracted) | <= -63 dBc | -87.4 | -72.1 | -94.3 | -81.0 | met |
+| hd3_stretch | <= -70 dBc | -87.4 | -72.1 | -94.3 | -81.0 | met |
+| wake | <= 1000 ns | 161.6 | 227.2 | 67.3 | 241.4 | met |
+| idd | <= 1.2 mA (tt) | 0.770 | - | - | - | met |
+| offset (sigma, 20 seeded samples, tt) | <= 3 mV | 1.18 | - | - | - | met |
+| selftest_gain | <= 2 % | 0.30 | 0.66 | 0.08 | 0.69 | met |
+| selftest_zero | <= 10 mV | 8e-10 | 5e-7 | 4e-10 | 3e-9 | met |
+| main_tt, main | <= 4 % | 0.057 | 0.231 | 0.149 | 0.417 | met |
+| pm_dm | >= 60 deg | 75.6 | 80.5 | 70.5 | 86.0 | met |
+| pm_cm | >= 60 deg | 65.8 | 67.2 | 63.1 | 67.2 | met |
+| pm_bias | >= 60 deg | 79.4 | 82.1 | 76.2 | 77.5 | met |
+| startup | <= 500 ns | 100.5 | 163.6 | 76.3 | 129.3 | met |
+| no_zero_state (project row) | <= 10 mV | 0.05 | 0.93 | 0.29 | 0.64 | met |
+| zero_state_release (project row) | <= 10 mV | 0.05 | 0.91 | 0.28 | 0.67 | met |
+| headroom (project row, schematic) | >= 50 mV | 137.3 | 94.1 | 166.0 | 109.9 | met |
+| core_a1 (core alone, extracted) | >= 6 V/V | 8.74 | 6.78 | 8.89 | 10.26 | met |
+| ipd (stretch, ff_cold at 125 C) | <= 1 uA | - | - | 5.69 | - | missed (stretch) |
+| model, seq, flow rows | | | | | | not built (pending) |
 
 Loop figures printed by the loops bench (same run):
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| differential loop gain at 10 kHz, dB | 31.93 | 30.15 | 32.57 | 33.29 |
-| differential crossover, Hz | 2.343e+07 | 1.489e+07 | 3.212e+07 | 1.7e+07 |
-| CM loop gain at 1 kHz, dB | 78.47 | 67.33 | 98.54 | 74.5 |
-| CM crossover, Hz | 8.063e+06 | 4.634e+06 | 1.347e+07 | 9.557e+06 |
-| bias servo loop gain at 10 Hz, dB | 31.12 | 28.81 | 32.49 | 32.63 |
-| injector share of the tail, % | 28.46 | 28.55 | 29.34 | 27.22 |
-| output CM error, mV | 1.906 | 3.664 | 1.545 | 1.779 |
+| differential loop gain at 10 kHz, dB | 38.5 | 36.2 | 39.6 | 41.0 |
+| differential crossover, MHz | 26.8 | 16.8 | 37.8 | 30.7 |
+| CM loop gain at 1 kHz, dB | 71.2 | 73.9 | 70.9 | 68.4 |
+| CM crossover, MHz | 7.3 | 4.2 | 11.6 | 8.8 |
+| bias servo loop gain at 10 Hz, dB | 37.6 | 35.1 | 39.3 | 38.0 |
+| injector share of the tail, % | 25.7 | 25.4 | 26.1 | 24.7 |
+| output CM error, mV | -0.05 | -0.92 | 0.28 | 0.64 |
+| summing node C_sum, pF | 0.60 | 0.63 | 0.60 | 0.52 |
+| (Rs + Rin) C_sum, ns | 6.1 | 7.5 | 5.1 | 5.9 |
+| Rf Cf, ns | 5.7 | 7.6 | 4.2 | 6.9 |
 
-Not built yet and listed in `signoff/pending`: the drawn and extracted core, the Python
-model, the sequencer's signoff bench and OpenROAD flow, the datasheet, the planted faults and
-the crossings run. Figures marked schematic come from the schematic with estimated wire
-loads; none is extracted yet.
+main also prints the SAR switch's own pedestal after the sampling instant (28..57 mV over the
+corners, a figure of the bench's SAR switch, not of the driver). The drawn core is 6167 um2
+(signoff's core.area_um2; 77.9 x 78.6 um), against the plan's 0.02 mm2; the layout picture
+is doc/core_layout.png.
+
+Outside CI: `make crossings` passes every row at five crossings of the specification's
+ranges (doc/crossings.md; HD3 -66.6 dBc at ff, 1.62 V, 125 C, the worst); `make mismatch`
+records selftest, settle, wake and loops over 20 seeded samples at ss_cold
+(doc/mismatch.md): the self-test's shorted output spreads to 11.5 mV and its gain error to
+3.25% on the worst samples, listed in signoff/pending.
+
+Not met and listed in signoff/pending: the model, the sequencer's signoff bench and flow,
+the datasheet, the model-moving circuit fault and the logic fault (not built yet); the
+sequencer's share of ipd; ipd (stretch); the plan's HD3 bar of -70 dBc at the crossing ff,
+1.62 V, 125 C; the plan's (Rs + Rin) C_sum budget of 3..4 ns; the self-test under mismatch.
