@@ -173,3 +173,13 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - CLK AND EN in a kit and2 ahead of the sequencer.
      - ipd; the sequencer's leakage from its routed netlist is not built yet
        (signoff/pending, ipd_sequencer).
+   * - Own review (this table's last pass)
+     - The cmfb error amplifier's tail (nfet_01v8 12/1 under the lvt 2/4 pair) keeps only
+       5 mV above Vdsat at ss_hot (71 mV ss_cold, 37 tt): the pair needs most of the 0.9 V
+       input CM as VGS at 125 C.
+     - minor
+     - Open. A wider pair lowers VGS but raises the CM crossover (pm_cm is thinnest at
+       ff_cold, 62.9 deg); a lower tail current slows the CM loop's recovery. The CM error
+       stays 1.4 mV at ss_hot, with 74 dB of CM loop gain.
+     - loops operating point at each corner (device margins read from a scratch copy of the
+       loops deck, 2026-12-22); loops prints cm_err_mv and t_cm_1k_db.

@@ -46,11 +46,15 @@ XRCM VDD RCM VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCCM EO RCM sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 * Tail and bias: IBC (10 uA from bias) is the cascode gate line, drops IBC RCB (~0.45 V) and sets
 * the tail mirror on the diode MEB; so the cascodes sit about 0.45 V above the diode.
-* Diode and tail nfet_01v8 6/1 (1:1): Vdsat about 0.1 V at 10 uA, so the tail stays out of
-* triode under the pair's source (2/1 sat in triode at every corner).
+* Diode and tail nfet_01v8 12/1 (1:1), the lowest Vdsat that fits: the tail keeps 71 mV
+* above Vdsat at ss_cold, 37 at tt, but only 5 mV at ss_hot, where the 2/4 pair needs
+* most of the 0.9 V input CM as VGS (loops operating point, 2026-12-22; 6/1 kept 2 and 25
+* mV, 2/1 sat in triode at every corner). The tail's output resistance is then low at
+* ss_hot: the CM loop keeps 74 dB and the CM error 1.4 mV there, but this is open (the
+* design review table, own review).
 XRCB IBC EBD VSS sky130_fd_pr__res_high_po_0p35 l=48
-XMEB EBD EBD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
-XMET ET EBD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
+XMEB EBD EBD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+XMET ET EBD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 * Power-down: MINJ gate to VDD (pfet_01v8 1/0.5 on when EN low), tail gate to VSS. EO is the
 * loop's high-impedance node: a current leaking into it reads as I/gm of CM error. The lvt
 * 1/0.35 leaked 0.44 uA at ff, 1.62 V, 125 C (29 mV of output CM error); a regular-threshold
