@@ -79,19 +79,19 @@ KLayout DRC errors, LVS match, its planted layout fault caught).
 | settle (core extracted) | <= 150 ns | 47.4 | 75.7 | 27.7 | 66.4 | met |
 | hd3 (core extracted) | <= -63 dBc | -87.4 | -72.1 | -94.3 | -81.0 | met |
 | hd3_stretch | <= -70 dBc | -87.4 | -72.1 | -94.3 | -81.0 | met |
-| wake | <= 1000 ns | 161.6 | 227.2 | 67.3 | 241.4 | met |
-| idd | <= 1.2 mA (tt) | 0.770 | - | - | - | met |
+| wake | <= 1000 ns | 149.6 | 230.2 | 67.3 | 246.8 | met |
+| idd | <= 1.2 mA (tt) | 0.771 | - | - | - | met |
 | offset (sigma, 20 seeded samples, tt) | <= 3 mV | 1.18 | - | - | - | met |
 | selftest_gain | <= 2 % | 0.30 | 0.66 | 0.08 | 0.69 | met |
 | selftest_zero | <= 10 mV | 8e-10 | 5e-7 | 4e-10 | 3e-9 | met |
 | main_tt, main | <= 4 % | 0.057 | 0.231 | 0.149 | 0.417 | met |
 | pm_dm | >= 60 deg | 75.6 | 80.5 | 70.5 | 86.0 | met |
-| pm_cm | >= 60 deg | 65.8 | 67.2 | 63.1 | 67.2 | met |
+| pm_cm | >= 60 deg | 65.7 | 67.3 | 62.9 | 66.8 | met |
 | pm_bias | >= 60 deg | 79.4 | 82.1 | 76.2 | 77.5 | met |
 | startup | <= 500 ns | 100.5 | 163.6 | 76.3 | 129.3 | met |
-| no_zero_state (project row) | <= 10 mV | 0.05 | 0.93 | 0.29 | 0.64 | met |
-| zero_state_release (project row) | <= 10 mV | 0.05 | 0.91 | 0.28 | 0.67 | met |
-| headroom (project row, schematic) | >= 50 mV | 137.3 | 94.1 | 166.0 | 109.9 | met |
+| no_zero_state (project row) | <= 10 mV | 0.19 | 1.40 | 0.22 | 0.62 | met |
+| zero_state_release (project row) | <= 10 mV | 0.19 | 1.39 | 0.22 | 0.65 | met |
+| headroom (project row, schematic) | >= 50 mV | 137.2 | 93.6 | 165.9 | 109.9 | met |
 | core_a1 (core alone, extracted) | >= 6 V/V | 8.74 | 6.78 | 8.89 | 10.26 | met |
 | ipd (stretch, ff_cold at 125 C) | <= 1 uA | - | - | 5.69 | - | missed (stretch) |
 | model, seq, flow rows | | | | | | not built (pending) |
@@ -102,11 +102,11 @@ Loop figures printed by the loops bench (same run):
 |---|---|---|---|---|
 | differential loop gain at 10 kHz, dB | 38.5 | 36.2 | 39.6 | 41.0 |
 | differential crossover, MHz | 26.8 | 16.8 | 37.8 | 30.7 |
-| CM loop gain at 1 kHz, dB | 71.2 | 73.9 | 70.9 | 68.4 |
-| CM crossover, MHz | 7.3 | 4.2 | 11.6 | 8.8 |
+| CM loop gain at 1 kHz, dB | 70.9 | 73.2 | 70.7 | 68.0 |
+| CM crossover, MHz | 7.4 | 4.3 | 11.7 | 8.7 |
 | bias servo loop gain at 10 Hz, dB | 37.6 | 35.1 | 39.3 | 38.0 |
 | injector share of the tail, % | 25.7 | 25.4 | 26.1 | 24.7 |
-| output CM error, mV | -0.05 | -0.92 | 0.28 | 0.64 |
+| output CM error, mV | -0.19 | -1.39 | 0.22 | 0.62 |
 | summing node C_sum, pF | 0.60 | 0.63 | 0.60 | 0.52 |
 | (Rs + Rin) C_sum, ns | 6.1 | 7.5 | 5.1 | 5.9 |
 | Rf Cf, ns | 5.7 | 7.6 | 4.2 | 6.9 |
