@@ -120,7 +120,8 @@ Outside CI: `make crossings` passes every row at five crossings of the specifica
 ranges (doc/crossings.md; HD3 -66.6 dBc at ff, 1.62 V, 125 C, the worst); `make mismatch`
 records selftest, settle, wake and loops over 20 seeded samples at ss_cold
 (doc/mismatch.md): the self-test's shorted output spreads to 11.5 mV and its gain error to
-3.25% on the worst samples, listed in signoff/pending.
+3.25% on the worst samples, listed in signoff/pending. Both were run before cmfb's
+error-amplifier tail went from 6/1 to 12/1 (same current) and not rerun since.
 
 Not met and listed in signoff/pending: the model, the sequencer's signoff bench and flow,
 the datasheet, the model-moving circuit fault and the logic fault (not built yet); the

@@ -4,7 +4,8 @@ The specification's ranges crossed outside the locked corners (the specification
 8; the plan, section 4 "Corners"): each block's shortest bench and the whole driver at five
 crossings, every cell as its schematic with estimated wire loads, judged against the
 specification's limits (sweeps/crossings.toml). Run: `signoff run sweeps/crossings.toml -j 4`
-(`make crossings`), 2026-12-22; verdict SIGNOFF PASS.
+(`make crossings`), 2026-12-22; verdict SIGNOFF PASS. The run was made before cmfb's
+error-amplifier tail and diode went from 6/1 to 12/1 (same current); not rerun since.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
