@@ -5,8 +5,8 @@
 * load drop tracks across corners) with a start-up leg; PMOS mirror outputs IBO's reference
 * part and IBC (10 uA into cmfb).
 * Tail replica servo (review R1): one RL (4 load units) from VDD to RR, pulled by the
-* replica tail XMR (cascoded by XMRC); a 1/20 output PMOS XMPR (gate RR) carries the
-* replica sink current XMSK + XMSG (1/20 of the output sinks, built like IBO below); the
+* replica tail XMR (cascoded by XMRC); a 1/40 output PMOS XMPR (gate RR) carries the
+* replica sink current XMSK + XMSG (1/40 of the output sinks, built like IBO below); the
 * sink node SD, filtered by CD, drives the tail gate line GT through XME, so the loop
 * settles where I_R RL = VSG(XMPR): the pair carries I_R and the tails, mirrored 33:24
 * from XMR on their own diode leg XMDT (review R9), carry 1.375 I_R; cmfb's injector takes
@@ -40,13 +40,16 @@ XMIBC IBC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd
 * 7.5 um fingers like the pair's) at the pair's current density (15/0.5 at I_R/8 against
 * 120/0.5 at I_R), follows VOCM (the input and output CM, 0.9 V, where the summing nodes sit)
 * to RSN = VOCM - VGS(pair), the pair's source potential, body effect and temperature
-* included. On it: RM (5 load units, 1.25 RL) and XMCD, the cascode's device at its density
+* included. On it: RM (6 load units, 1.5 RL) and XMCD, the cascode's device at its density
 * (2.5/0.5 at I_K = I_R/4 against 10/0.5 at I_R), diode-connected above RM so its body bias
 * matches the cascode's: VCAS = RSN + I_K RM + VGS(XMCD), and the pair keeps VDS = I_K RM
-* = 5 VSG(XMPR)/16, 0.17..0.27 V over the corners. The pair's and the cascode's margins
-* share it: 4 units left the pair 43 mV above Vdsat at ff, 1.62 V, 125 C, 6 units left the
-* cascode 25 mV at ss, 1.62 V, -40 C with res low; 5 units keep both >= 67 mV at the
-* corners and crossings (headroom bench, 2026-12-22). I_K comes from the tail
+* = 6 VSG(XMPR)/16. The pair's and the cascode's margins share it. With the 160/1 output
+* PMOS, 4 units left the pair 43 mV above Vdsat at ff, 1.62 V, 125 C, 6 units left the
+* cascode 25 mV at ss, 1.62 V, -40 C with res low, and 5 units kept both >= 67 mV. The
+* 320/1 PMOS lowers VSG (0.49 -> 0.39 V at ff, 1.62 V, 125 C) and with it the pair's VDS,
+* and gives the cascode that much more room: with 6 units the least margins are 85.6 mV
+* at ff, 1.62 V, 125 C (the sink cascode; the pair 94 mV) and 118.6 mV at ss, 1.62 V,
+* -40 C with res low (the cascode) (headroom bench, 2026-12-22). I_K comes from the tail
 * line: XMKN (6/1 against the tails' 33/1, 0.25 I_R) feeds the PMOS mirror XMKP/XMKS
 * (pfet_01v8: an lvt mirror leaked 0.19 uA at ff, 125 C in power-down), which sources I_K
 * into the stack; XMKR (9/1, 0.375 I_R) returns I_K and the replica's I_R/8 out of RSN, the
@@ -65,7 +68,8 @@ XRM1 VM RM1 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM2 RM1 RM2 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM3 RM2 RM3 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM4 RM3 RM4 VSS sky130_fd_pr__res_high_po_1p41 l=16
-XRM5 RM4 RSN VSS sky130_fd_pr__res_high_po_1p41 l=16
+XRM5 RM4 RM5 VSS sky130_fd_pr__res_high_po_1p41 l=16
+XRM6 RM5 RSN VSS sky130_fd_pr__res_high_po_1p41 l=16
 XMRS VDD VOCM RSN VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
 XMKR RSN GT VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74
 * servo: XMRC's gate on VCAS keeps the replica tail's VDS near the tails'. XMDT (24/1) loads
@@ -85,10 +89,13 @@ XMPR SD RR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=1
 * into a replica of twice the injector: twice the injection the loops bench measures (0.65
 * I_R) less the replica's lower VSD; it carries current only while cmfb's PRE is high.
 XMPC IPC GT VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-* Replica sink: XMSK 3.5/1 (0.58 I_ref) + XMSG 3/1 (0.125 I_R), 1/20 of the output sinks
-* (11.6 x IBO, the sinks' VDS below the diode's); XMSG's positive path is 8% of the loop's.
-XMSK SD VN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=8.08 ps=8.08
-XMSG SD GT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Replica sink: XMSK 1.75/1 (0.29 I_ref) + XMSG 1.5/1 (0.0625 I_R), 1/40 of the output sinks
+* (11.6 x IBO, the sinks' VDS below the diode's), for XMPR at 1/40 of the 320/1 output PMOS
+* (the same density, the same VSG); XMSG's positive path is 8% of the loop's. At half the
+* current the servo crosses lower: pm_bias 82.8..86.2 deg (loops bench, tt, ss_hot,
+* ff_cold and ff, 1.62 V, 125 C, 2026-12-22).
+XMSK SD VN VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XMSG SD GT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XME GT SG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 * CD (cap_mim 36 x 36, 2.6 pF): the servo's dominant pole at SD (30 x 30 left pm_bias
 * 61.9 deg at ff_cold with the larger replica XMPR).

@@ -4,18 +4,29 @@
 * VDD, sink gates to VSS.
 .subckt outstage VDD VSS XP XN OUTP OUTN IBO EN ENB
 * Output PMOS: pfet_01v8_lvt (pfet_01v8 needs about 1 V of VSG at L >= 0.35 and would
-* starve the first stage of headroom). W/L = 160/1 at about 230 uA. At the top of the
-* HD3 swing (output 1.2 V, VDD 1.62 V) it has 0.42 V of VSD; its output resistance, which
-* sets the second stage's gain with the sink cascode's, falls toward that crest, and at
-* 125 C the open-loop third harmonic that leaves was what the loop could not suppress:
-* hd3 (signoff sim, 2026-12-22) at ss_hot / ff, 1.62 V, 125 C: 50/0.5 -61.2 / -51.4 dBc,
-* 80/0.5 -66.7 / -62.0, 120/0.75 - / -65.3, 160/1 -71.6 / -66.1 dBc, with the DC loop
-* gain up 6 dB (36 dB at ss_hot). Its gate (~1 pF) sits on the Miller node beside CC; the
-* servo's replica XMPR in bias is 1/20 of it, and cmfb's RC is sized for the CM loop's
-* phase with it.
-XMP1 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=23.2 pd=176 ps=176
-XMP2 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=23.2 pd=176 ps=176
-* Sinks: nfet_01v8 W/L = 50/1, 12.5 x the 4/1 diode; with the sink's VDS (0.26..0.29 V)
+* starve the first stage of headroom; 320/0.5 of it still needs 1.15 V at ss_cold). W/L =
+* 320/1 in 32 fingers of 10 um. At the top of the HD3 swing (output 1.2 V, VDD 1.62 V) it
+* has 0.42 V of VSD, and its output resistance there sets the HD3: in the hd3 bench at ff,
+* 1.62 V, 125 C with res low (signoff sim sweeps/crossings.toml hd3 --corner ff_hot_lv,
+* internal nodes saved, 2026-12-22) the former 160/1 carried 281 uA at gm/ID 6.4, Vdsat
+* 0.29..0.31 V, and its gds rose from 29 uS at mid swing to 90.5 uS at the top crest,
+* against 64 uS of feedback and sense load: the second stage's gain fell from 20 to 12
+* there, while the sink cascode at the 0.6 V crest (4.2 uS from 1.1 uS) hardly moved
+* it. The first stage (6.3) passed it through: HD3 -34 dBc at XP - XN, and a loop gain of
+* 33.7 dB at 100 kHz and 32.4 dB at 300 kHz left -66.7 dBc. Twice the width at the same
+* current halves the density: less Vdsat, more margin at the crest. hd3 at ff_hot_lv
+* (same command, 2026-12-22): 160/1 -66.7, 320/1 -73.6, 320/0.75 -74.7 dBc; at ss_hot
+* (signoff/alder_drive.toml): -72.1, -78.1, -79.0 dBc. 320/0.75 lowered VSG most (0.49 ->
+* 0.33 V at ff_hot_lv), and with it the pair current (I_pair RL = VSG), the injector's
+* current and the error amplifier's balance: output CM 10.03 mV off after the zero-state
+* release there (zerostate bench), over the 10 mV row. 320/1 keeps VSG at 0.39 V there
+* (7.2 mV). Earlier sizes (hd3 at ss_hot / ff_hot_lv): 50/0.5 -61.2 / -51.4 dBc, 80/0.5
+* -66.7 / -62.0, 120/0.75 - / -65.3. Its gate (320 um2) sits on the Miller node
+* beside CC; the servo's replica XMPR in bias is 1/40 of it (8/1 at 1/40 of the sink
+* current), and pm_cm stays 62.9 deg at ff_cold (loops bench, 2026-12-22).
+XMP1 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=46.4 pd=352 ps=352
+XMP2 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=46.4 pd=352 ps=352
+* Sinks (figures of this paragraph with the 160/1 PMOS): nfet_01v8 W/L = 50/1, 12.5 x the 4/1 diode; with the sink's VDS (0.26..0.29 V)
 * below the diode's (0.76..0.80 V) they carry 11.6..12.2 x IBO: 229 uA a side at tt, 198 uA
 * at ss_cold (the plan's class-A floor is 180 uA there), 209 uA at ss_hot (IBO from bias,
 * 16.7..22.1 uA).
