@@ -39,7 +39,12 @@ Cases that stopped a block or missed a row at a crossing, and what was done (doc
   0.44 uA into the CM loop's high-impedance node, the error pair's tail in triode); hd3
   -51.4 dBc (the output PMOS at the top crest). Mended in cmfb and outstage; hd3 there is
   now -66.6 dBc: the locked -63 is met, the plan's -70 bar is not (signoff/pending,
-  hd3_crossing). The hd3 row also holds it in this sweep.
+  hd3_crossing). The hd3 row also holds it in this sweep. After this sweep the output
+  PMOS went from 160/1 to 320/1 (half the current density, less Vdsat at the 1.2 V crest):
+  -73.6 dBc there (`signoff sim sweeps/crossings.toml hd3 --corner ff_hot_lv`,
+  2026-12-22), the headroom row 85.6 mV there and 118.6 mV at ss_cold_res_low, and
+  zero_state_release 7.2 mV there (same command, benches headroom and zerostate); the
+  whole sweep has not been rerun since.
 - ss_cold_res_low, first run of this sweep: the cascode 25 mV above Vdsat (headroom row
   missed) with RM of 6 units; mended with 5 units (67.7 mV). The headroom row holds the
   case here and in signoff/headroom.toml at the four corners.
