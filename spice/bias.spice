@@ -8,9 +8,9 @@
 * replica tail XMR (cascoded by XMRC); a 1/40 output PMOS XMPR (gate RR) carries the
 * replica sink current XMSK + XMSG (1/40 of the output sinks, built like IBO below); the
 * sink node SD, filtered by CD, drives the tail gate line GT through XME, so the loop
-* settles where I_R RL = VSG(XMPR): the pair carries I_R and the tails (each two 66/1 in
-* series, 33:24 against XMR), mirrored on their own diode leg XMDT (review R9), carry
-* 1.375 I_R; cmfb's injector takes the rest (24..27% of the tail, loops bench, four corners).
+* settles where I_R RL = VSG(XMPR): the pair carries I_R and the tails, mirrored 33:24
+* from XMR on their own diode leg XMDT (review R9), carry 1.375 I_R; cmfb's injector takes
+* the rest (24..26% of the tail, loops bench, four corners).
 * From the tail line (so they follow I_R): the VCAS stack, IBO's servo part and IPC, the
 * sink of cmfb's wake precharge.
 * RDY: the start-up sense X (low once the reference runs) NOR ENB, a kit cell.
@@ -50,7 +50,7 @@ XMIBC IBC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd
 * and gives the cascode that much more room: with 6 units the least margins are 85.6 mV
 * at ff, 1.62 V, 125 C (the sink cascode; the pair 94 mV) and 118.6 mV at ss, 1.62 V,
 * -40 C with res low (the cascode) (headroom bench, 2026-12-22). I_K comes from the tail
-* line: XMKN (6/1 against the tails' 66/1 pairs, 0.25 I_R) feeds the PMOS mirror XMKP/XMKS
+* line: XMKN (6/1 against the tails' 33/1, 0.25 I_R) feeds the PMOS mirror XMKP/XMKS
 * (pfet_01v8: an lvt mirror leaked 0.19 uA at ff, 125 C in power-down), which sources I_K
 * into the stack; XMKR (9/1, 0.375 I_R) returns I_K and the replica's I_R/8 out of RSN, the
 * node they enter (review R19). Referring VCAS to CMI itself made the stack follow CMI's
@@ -81,28 +81,11 @@ XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRL4 RL3 RR VSS sky130_fd_pr__res_high_po_1p41 l=16
 XMRC RR VCAS RD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMR RD GT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-* Tails: each a stack of two nfet_01v8 66/1, W/L 33 over two L = 1 units, the unit of XMR
-* and XMDT, so the stack tracks the servo's replica (tail current -2.1..+1.6% from the
-* single 33/1's over the four corners; injector share 24..27%, loops bench). A tail's Vth
-* mismatch moves its current by gm dVth, which crosses RS/2 into the pair's source: the
-* single 33/1 (sigma(Vth) 0.58 mV) gave 0.70 mV at tt and 0.96 mV at ss_cold of
-* input-referred offset sigma for the two tails, the largest term after the pair (1.47 mV);
-* it grows at ss_cold with gm (I_R +11%, gm/ID 14.1 -> 15.8 at -40 C) and RS/2 (+10%, res
-* high). The stack has four times the gate area at the same W/L: 0.35 mV at tt, 0.48 mV at
-* ss_cold (offset budget by sensitivity, scratch operating-point deck, 2026-12-22). Three
-* in series gave 0.33 mV at ss_cold for 2.3 times that area again. The cost is the tail
-* line's capacitance (about 2.2 times): pm_bias 68..76 deg (76..82 before) and a slower
-* servo at wake (wake bench, 2026-12-22: 322 ns at ff_cold, 372 at ss_hot; 67 and 230
-* before). XMDT at 48/1 took pm_bias back to 80..87 deg but pulled SD down to 0.24 V, and
-* the servo's DC loop gain fell to 7 dB at ss_cold (38 dB at 24/1). The headroom bench reads
-* the upper devices XMTP, XMTN.
-XMTP SP GT TP VSS sky130_fd_pr__nfet_01v8 w=66 l=1 nf=11 ad=19.14 as=19.14 pd=138.38 ps=138.38
-XMTPB TP GT VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=1 nf=11 ad=19.14 as=19.14 pd=138.38 ps=138.38
-XMTN SN GT TN VSS sky130_fd_pr__nfet_01v8 w=66 l=1 nf=11 ad=19.14 as=19.14 pd=138.38 ps=138.38
-XMTNB TN GT VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=1 nf=11 ad=19.14 as=19.14 pd=138.38 ps=138.38
+XMTP SP GT VSS VSS sky130_fd_pr__nfet_01v8 w=33 l=1 nf=11 ad=9.57 as=9.57 pd=72.38 ps=72.38
+XMTN SN GT VSS VSS sky130_fd_pr__nfet_01v8 w=33 l=1 nf=11 ad=9.57 as=9.57 pd=72.38 ps=72.38
 XMDT GT GT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 XMPR SD RR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* IPC: cmfb's wake precharge sink, 1.25 I_R (30/1 against the tails' 2 x 66/1 at 1.375 I_R)
+* IPC: cmfb's wake precharge sink, 1.25 I_R (30/1 against the tails' 33/1 at 1.375 I_R)
 * into a replica of twice the injector: twice the injection the loops bench measures (0.65
 * I_R) less the replica's lower VSD; it carries current only while cmfb's PRE is high.
 XMPC IPC GT VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
@@ -124,7 +107,7 @@ XCD SD VDD sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * tail driver XME starts fully on and the servo settles from above instead of waiting for
 * XMSK to slew CD down (about 130 ns at ss_cold). X falls once the reference runs, and the
 * legs carry nothing. At ss_cold the reference runs 15 ns after EN and the tail line is
-* settled 50 ns after EN (wake bench traces, 2026-12-22, with single 33/1 tails).
+* settled 50 ns after EN (wake bench traces, 2026-12-22).
 XMSU VDD X SU1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSE SU1 EN VN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSV VP X SV1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
