@@ -17,8 +17,10 @@
 * Power-down (EN low): every mirror gate to its rail, SD to VDD, VCAS and the tail line to
 * VSS.
 * Operating point at tt, 27 C, in the whole driver (a transient of 2 us, EN high, inputs at
-* 0.9 V; signoff sim, 2026-12-22, with VCAS on CMI and the 50/0.5 output PMOS): I_R
-* 42.6 uA, tails 57.8 uA, IBO 19.4 uA (output sinks 229 uA a side), VSG(XMPR) 0.67 V.
+* 0.9 V; signoff sim, 2026-12-22, with VCAS on CMI and the 50/0.5 output PMOS, not
+* re-measured since): I_R 42.6 uA, tails 57.8 uA, IBO 19.4 uA (output sinks 229 uA a side),
+* VSG(XMPR) 0.67 V. The 320/1 output PMOS lowers VSG and with it I_R, the tails and IBO
+* (output sinks 218 uA a side at tt, 190 uA at ss_cold, headroom deck, 2026-12-22).
 .subckt bias_core VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY EN ENB SD SG
 * reference
 XM1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16

@@ -7,8 +7,9 @@
 * Tails are in bias (SP, SN), cascode gate VCAS from bias.
 .subckt core VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS
 * Input pair, 2+2 instances a side for cross-quading. Per side W/L = 120/0.5:
-* WL = 60 um2 a side keeps sigma(Vth) at 5.46/sqrt(60) = 0.70 mV (offset budget 1.0 mV
-* for the pair); moderate inversion at 45 uA (gm/ID about 11 with body effect, tt), so the
+* WL = 60 um2 a side keeps sigma(Vth) at 5.46/sqrt(60) = 0.70 mV (the plan's budget of
+* 1.0 mV for the pair at the amplifier's input, which is 1.47 mV at the driver's input:
+* noise gain 3 over signal gain 2; offset budget by sensitivity, 2026-12-22); moderate inversion at 45 uA (gm/ID about 11 with body effect, tt), so the
 * pair sources sit at 0.29 V even at ss_cold and the tails keep their headroom.
 XM1A DP VGP SP VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121.7 ps=121.7
 XM1B DP VGP SP VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121.7 ps=121.7

@@ -26,10 +26,12 @@
 * current), and pm_cm stays 62.9 deg at ff_cold (loops bench, 2026-12-22).
 XMP1 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=46.4 pd=352 ps=352
 XMP2 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=46.4 pd=352 ps=352
-* Sinks (figures of this paragraph with the 160/1 PMOS): nfet_01v8 W/L = 50/1, 12.5 x the 4/1 diode; with the sink's VDS (0.26..0.29 V)
-* below the diode's (0.76..0.80 V) they carry 11.6..12.2 x IBO: 229 uA a side at tt, 198 uA
-* at ss_cold (the plan's class-A floor is 180 uA there), 209 uA at ss_hot (IBO from bias,
-* 16.7..22.1 uA).
+* Sinks: nfet_01v8 W/L = 50/1, 12.5 x the 4/1 diode; with the sink's VDS below the
+* diode's they carry about 11.6..12.2 x IBO. With the 320/1 PMOS (lower VSG, so a lower
+* I_R and IBO): 218 uA a side at tt and 190 uA at ss_cold, mean over the HD3 swing in a
+* scratch copy of the headroom deck that saves the sink's current (signoff sim, 2026-12-22);
+* the plan's class-A floor is 180 uA at ss_cold. (With the 160/1 PMOS: 229 uA tt, 198 uA
+* ss_cold, 209 uA ss_hot.)
 * Class A needs the sink >= 5 x the peak load current (feedback network ~15 uA, 2 pF at
 * 100 kHz ~1 uA). Vdsat 0.13..0.22 V over the corners.
 XMN1 SNKP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=7.25 pd=60 ps=60

@@ -109,3 +109,44 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 23. **Cascode 25 mV above Vdsat at ss, 1.62 V, -40 C with res low** (`make crossings`,
    headroom row missed there). Cause: RM of 6 units gave the pair's margin at 125 C from
    the cascode's at cold. Fix: RM 5 units: both >= 67 mV at the corners and crossings.
+24. **hd3 -66.6 dBc at ff, 1.62 V, 125 C** (the plan's -70 bar; `signoff sim
+   sweeps/crossings.toml hd3 --corner ff_hot_lv`, 2026-12-22). Cause, traced with the
+   internal nodes saved: the 160/1 output PMOS ran at gm/ID 6.4 (Vdsat 0.29..0.31 V), its
+   gds rose from 29 uS at mid swing to 90.5 uS at the top crest, so the second stage's gain
+   fell from 20 to 12 there; the first stage passed it (-34 dBc at XP - XN) and 33.7 dB of
+   loop gain left -66.7 dBc. Fix: 320/1 (half the density), the replica XMPR at 1/40 with
+   its sink halved, RM 6 units: -73.6 dBc there, -78.1 at ss_hot. **320/0.75 first**: VSG
+   fell 0.49 -> 0.33 V, the pair's and the injector's currents with it, and the output CM
+   was 10.03 mV off after the zero-state release at the crossing (zerostate bench); **the
+   pair 56.5 mV above Vdsat** there with RM 5 units (its VDS is 5 VSG/16).
+25. **(Rs + Rin) C_sum 5.1..7.5 ns against the plan's 3..4 ns** (loops bench). Attempts, each
+   measured (2026-12-22; signoff/pending, c_sum_budget): (1) the PMOS-led switches sized for
+   Ron <= 5%: the core's gate side alone is 2.7..3.3 ns and the switches add 0.24..0.32 pF;
+   (2) other devices at the 0.9 V node (scratch operating-point and AC deck, 52 um devices):
+   pfet_01v8 at L = 0.15 is 51.5 kohm at ss_cold, nfet_01v8_lvt 2.64 kohm there, so neither
+   they nor a transmission gate beat the lvt PMOS where its width is set; (3) fewer Rin
+   units with the switches re-sized (loops on a scratch copy): 3 units 4.30..6.26 ns, 2 units
+   3.64..5.29 ns; (4) the switches' wells on VOCM (no body effect: 0.72 x the capacitance
+   for the same Ron at ss_cold): 4 units 4.31..6.14 ns; 2 units 3.0..4.33 ns, in a copy
+   with every bench run at the four corners (settle 27..68 ns, hd3 -70.75 dBc at ss_hot,
+   -65.7 at the crossing, selftest err 1.12% at ss_hot). Not adopted: Rin of 2 units
+   (5 kohm) leaves the plan's Rin range (7.5..10 kohm) and its light-load budget
+   (Rf + Rin >= 22 kohm), costs 3 dB of loop gain and HD3 margin, breaks the test-gain
+   target of 1%, and ties the switches' wells to the VOCM pin (well capacitance and
+   leakage on the reference, and a forward-biased junction if a summing node rises 0.6 V
+   above it at start-up); ss_hot still misses at 4.33 ns. The row it guards, settle, keeps
+   48% margin or more with the present network.
+26. **Offset: "ss_cold twice tt"** (20 samples: 1.18 mV at tt in CI, about 2.2 mV from the
+   SHORT output of the ss_cold mismatch run). Cause: two different draws; the same seed
+   draws differently when the instance list differs (the extracted core has 16 fingers a
+   side, the schematic two instances), and 20 samples carry about 16% of sampling spread.
+   With one draw (`signoff sim ... offset --samples 20 --schematic`) tt gives 1.96 mV and
+   ss_cold 2.06 mV. The offset budget by sensitivity (a scratch operating-point deck, not
+   committed, that steps each device by its kit sigma, 2026-12-22) gives 1.71 mV at tt and
+   1.82 mV at ss_cold at the driver's input, the pair alone 1.47 mV (doc/mismatch.md).
+   **Attempt on the tails** (the term that grows at cold: 0.70 -> 0.96 mV): each tail two
+   66/1 in series (four times the gate area at W/L 33): 1.63 mV at ss_cold by the budget,
+   but with the 320/1 output PMOS's slower servo the wake at ff_cold went from 119 to 560 ns
+   and pm_bias lost 7 deg; not adopted. **Single long tails 66/2, 132/4**: the L = 1 replica
+   has a higher Vth, so the tails carried 90..106 uA against 58 uA. Meeting 1.5 mV needs a
+   larger pair in the drawn core (90/0.5 a side: 1.39 mV with stacked tails; C_sum +0.12 pF).
