@@ -38,7 +38,7 @@ MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml` (ss_cold, 20 samples, every c
 mismatch: rtl layout
 	-signoff run sweeps/mismatch.toml --out build/signoff/mismatch
 	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch/spec/values.csv \
-	  --run "$(MISMATCH_RUN)" --out doc/mismatch.md
+	  --run '$(MISMATCH_RUN)' --out doc/mismatch.md
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
