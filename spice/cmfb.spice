@@ -10,14 +10,18 @@
 * window after RDY, with bias's sink IPC (below).
 .subckt cmfb VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY EN ENB
 * Sense: 2 x res_high_po_0p35 l=50 a side (~95 kohm), light against the 30 kohm
-* feedback load; CS across each half (cap_mim ~0.1 pF) keeps the sense flat past the CM
-* crossover despite the error amplifier's input capacitance.
+* feedback load; CS across each half (cap_mim 14 x 14, ~0.4 pF) keeps the sense flat past
+* the CM crossover despite the error amplifier's input capacitance: the divider of CS
+* against that capacitance lags between the two RC corners near the crossover (11 MHz at
+* ss, 1.62 V, -40 C, res low). pm_cm there: 7 x 7 60.8, 10 x 10 62.6, 14 x 14 64.2 deg; at
+* ff, 1.62 V, 125 C, res low 62.8, 63.2, 64.0 deg (loops bench, 2026-12-22); pm_dm at the
+* same two crossings fell 69.4 -> 68.1 and 73.0 -> 70.9 deg with 14 x 14.
 XRS1 OUTP RSP VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRS2 RSP VCMS VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRS3 OUTN RSN VSS sky130_fd_pr__res_high_po_0p35 l=50
 XRS4 RSN VCMS VSS sky130_fd_pr__res_high_po_0p35 l=50
-XCS1 VCMS OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCS2 VCMS OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCS1 VCMS OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCS2 VCMS OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * Error amplifier: nfet_01v8_lvt pair W/L = 2/4 at 5 uA a side: long L for a low gm
 * (about 30 uS), so the RC's resistor, not a large C, sets the crossover; the lvt
 * threshold keeps the input range over 0.9 V at ss_cold. W = 1 needed 0.8 V of VGS at
@@ -28,10 +32,21 @@ XMEA2 E2 VCMS ET VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * NMOS cascodes (lvt 2/0.5) lift the amplifier's output resistance: DC CM loop gain >= 50 dB.
 XMEC1 E1C IBC E1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEC2 EO IBC E2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS mirror load, pfet_01v8_lvt 1/1 at 5 uA: EO rests at VDD - VSG, where MINJ (7/1,
-* seven times the load's W/L) carries 35 uA, the injection share that bias plans for.
-XMEP1 E1C E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEP2 EO E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS mirror load, pfet_01v8_lvt 1.5/1 at 5 uA: the mirror balances (EO = E1C) where MINJ
+* (7/1, 4.7 times the load's W/L) carries about 23 uA, mid-way in the injection the loop
+* needs: 19.7 uA at ff, 1.62 V, 125 C, res low, 36.8 uA at ss, 1.62 V, -40 C, res low (loops
+* operating point, 2026-12-22). Away from balance the mirror's VSD differs on its two
+* sides, and gds(load) x dVSD / gm(pair) is the CM error; the load's gds is highest and the
+* amplifier's gain lowest (12 at 125 C: gm 29 uS, gds 2.3 uS) where the injection is least.
+* With 1/1 (balance at 35 uA) EO sat 155 mV above E1C at ff, 1.62 V, 125 C and the output
+* CM 7.2 mV low; with 1.5/1 it is 1.5 mV low there and 1.1 mV high at ss, 1.62 V, -40 C.
+* A cascoded load (lvt 4/1 under 4/0.5) left 4.5 mV there: the 0.58 V between EO and VDD
+* at 1.62 V held both devices near the edge of saturation, and its mirror pole cost pm_cm
+* 1.2..1.5 deg. The error pair's tail from the tail line (IBC tracking I_R) halved the
+* tail at 125 C, the pair's cascode gate fell with IBC RCB, the pair went to triode (gm
+* 8.7 uS) and pm_cm fell to 41.9 deg there.
+XMEP1 E1C E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMEP2 EO E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * Injector: pfet_01v8_lvt 7/1; Cgs about 40 fF, so CC_CM >= 40 Cgs holds. With the tails
 * from bias's servo it carries 24..26% of the tail current (loops bench, four corners).
 XMINJ CMI EO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -39,7 +54,9 @@ XMINJ CMI EO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.5
 * sets the loop gain at crossover, gm_ea R gm_inj / (2 s CC): 4.2..11.4 MHz over the
 * corners; C (cap_mim 56x56, ~6.1 pF) puts the zero at 1/(2 pi R C), about 1.4 MHz (RC
 * about 115 ns), so pm_cm stays 63..67 deg with the 160/1 output PMOS on XP/XN (loops
-* bench, four corners and ff, 1.62 V, 125 C, 2026-12-22). Wake does not wait for it: the
+* bench, four corners and ff, 1.62 V, 125 C, 2026-12-22); with the 320/1 PMOS, the 1.5/1
+* mirror load and CS 14 x 14: 66.0 (ff_cold) .. 70.3 deg (ss_cold) at the four corners,
+* 64.0 and 64.2 at the two res-low crossings above. Wake does not wait for it: the
 * precharge below sets EO. R at l=37 with the 2/4 error pair put the crossover at 17.9 MHz
 * and pm_cm at 58.6 deg at ff_cold; RC = 84 ns gave 57.7 deg at ff, 1.62 V, 125 C.
 XRCM VDD RCM VSS sky130_fd_pr__res_high_po_0p35 l=20
