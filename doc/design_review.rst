@@ -91,10 +91,12 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - critical
      - PMOS-led switches: S_n pfet_01v8_lvt 52/0.35, Ron <= 4.8% of Rs + Rin at every
        corner and at the crossing; RSW 26/0.35. At 125 C the rest was the output PMOS's
-       falling output resistance at the top crest: 160/1 (-61.2 -> -71.6 dBc at ss_hot).
+       falling output resistance at the top crest: 160/1 (-61.2 -> -71.6 dBc at ss_hot),
+       then 320/1 at half the density (gds at the top crest 90.5 uS with 160/1 against
+       64 uS of load; design failures, 24).
      - Rows hd3 and hd3_stretch (the README gives the four corners, extracted core);
-       -72.1 dBc at ss_hot (sweep); -66.6 dBc at the crossing ff 1.62 V 125 C meets -63 but
-       not the plan's -70 bar there (signoff/pending, hd3_crossing).
+       -73.6 dBc at the crossing ff 1.62 V 125 C, the worst of ``make crossings``
+       (doc/crossings.md).
    * - R11
      - ss_cold: pair VDS 53 mV (VCAS 1.077 V, an lvt diode on resistors to VSS).
      - critical
@@ -124,9 +126,12 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - selftest zero_mv 1e-10 mV: judged on a nominal circuit only.
      - serious
      - Selftest in a 20-sample mismatch run at ss_cold; offset design target 1.5 mV sigma.
-     - ``make mismatch`` (doc/mismatch.md): zero_mv mean 3.3 mV, sigma 3.0, worst 11.5 mV;
-       err_pct mean 1.6%, worst 3.25%: the self-test misses its limits on some samples at
-       ss_cold (signoff/pending, selftest_mismatch); row offset (20 samples at tt in CI).
+     - ``make mismatch`` (doc/mismatch.md) records zero_mv and err_pct over 20 samples at
+       ss_cold; some samples miss the self-test's limits (signoff/pending,
+       selftest_mismatch). The offset budget by sensitivity (doc/offset.md) gives 1.71 mV
+       at tt and 1.82 mV at ss_cold at the driver's input, the pair alone 1.47 mV: the
+       1.5 mV target is not met without a larger pair in the drawn core (design failures,
+       26). Row offset (20 samples at tt in CI; one draw, see doc/offset.md).
    * - R15
      - Bottom-plate sampling would leave 0.5..0.7 V of differential error on the plates.
      - serious
@@ -149,11 +154,14 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - Cf turns the summing-node pole into a real pole outside the loop.
      - serious
      - Rf Cf carried as a pole in the settling budget and in the model. The plan's
-       (Rs + Rin) C_sum <= 3..4 ns is not met: 6.1 ns at tt. The core alone is 2.9 ns, and
-       PMOS switches with Ron <= 5% of Rs + Rin add 0.24..0.32 pF whatever Rin is, since
-       Ron C of the lvt PMOS is fixed; settling still meets its row with margin.
-     - loops prints c_sum_pf (0.60 pF tt), tau_in_ns (6.1) and tau_f_ns (5.8); settle
-       29..78 ns over the corners (sweep). Listed in signoff/pending (c_sum_budget).
+       (Rs + Rin) C_sum <= 3..4 ns is not met: 5.2..7.5 ns. The core alone is 2.7..3.3 ns,
+       and PMOS switches with Ron <= 5% of Rs + Rin add 0.24..0.32 pF whatever Rin is.
+       Four recorded attempts (design failures, 25): no kit device at the 0.9 V node has a
+       smaller Ron C at ss_cold; the best (Rin 2 units, the switches' wells on VOCM,
+       3.0..4.33 ns) still misses at ss_hot and breaks the plan's Rin range and light-load
+       budget, so it is not used; settling meets its row with 48% margin or more.
+     - loops prints c_sum_pf (0.61 pF tt), tau_in_ns (6.1) and tau_f_ns (5.7) at every
+       corner. Listed in signoff/pending (c_sum_budget).
    * - R19
      - A VCAS stack's 5 uA into one tail node: 3 mV between SP and SN.
      - minor
@@ -178,8 +186,25 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        5 mV above Vdsat at ss_hot (71 mV ss_cold, 37 tt): the pair needs most of the 0.9 V
        input CM as VGS at 125 C.
      - minor
-     - Open. A wider pair lowers VGS but raises the CM crossover (pm_cm is thinnest at
-       ff_cold, 62.9 deg); a lower tail current slows the CM loop's recovery. The CM error
-       stays 1.4 mV at ss_hot, with 74 dB of CM loop gain.
+     - Open. A wider pair lowers VGS but raises the CM crossover; a lower tail current
+       slows the CM loop's recovery. The error amplifier's gain is lowest there (12 at
+       ff, 1.62 V, 125 C), which the next row's CM error shows.
      - loops operating point at each corner (device margins read from a scratch copy of the
        loops deck, 2026-12-22); loops prints cm_err_mv and t_cm_1k_db.
+   * - Own review (crossings after the 320/1 output PMOS)
+     - Output CM 7.2 mV low at ff, 1.62 V, 125 C (no_zero_state 7.27 mV against 10 mV):
+       the error amplifier's mirror balanced at 35 uA of injection, the loop needed 19.7 uA
+       there (design failures, 27).
+     - serious
+     - Mirror load 1.5/1: balance at about 23 uA, mid-way in the 19.7..36.8 uA that the
+       crossings need. The balance is still set by the reference current, not by I_R:
+       deriving IBC from the tail line failed (pm_cm 41.9 deg), so an injection outside
+       that range would move the error again. Open as a second-order finding.
+     - loops cm_err_mv and the zero-state rows at every corner (CI) and at the five
+       crossings (``make crossings``, doc/crossings.md).
+   * - Own review (crossings)
+     - pm_cm 60.9 deg at ss, 1.62 V, -40 C, res low: met by a hair.
+     - minor
+     - Sense CS 14 x 14 (from 7 x 7): the lag of CS against the error pair's input
+       capacitance near the 11 MHz crossover; pm_dm gives 1..2 deg for the added load.
+     - Row pm_cm at every corner (CI) and at the five crossings (``make crossings``).

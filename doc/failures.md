@@ -150,3 +150,16 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    and pm_bias lost 7 deg; not adopted. **Single long tails 66/2, 132/4**: the L = 1 replica
    has a higher Vth, so the tails carried 90..106 uA against 58 uA. Meeting 1.5 mV needs a
    larger pair in the drawn core (90/0.5 a side: 1.39 mV with stacked tails; C_sum +0.12 pF).
+27. **Output CM 7.2 mV low at ff, 1.62 V, 125 C** (`make crossings` with the 320/1 output
+   PMOS: loops' cm_err_mv -7.25, no_zero_state 7.27 mV against the project's 10 mV, 2.8 mV
+   before). Cause: the error amplifier's 1/1 mirror load balanced where MINJ carries 35 uA;
+   the lower VSG lowered I_R and the needed injection to 19.7 uA there, EO sat 155 mV
+   above the mirror's diode, and gds(load) x that difference over the pair's gm (gain 12
+   at 125 C) was the CM error. Fix: the load 1.5/1 (balance at about 23 uA, mid-way in
+   19.7..36.8 uA over the crossings): -1.5 mV there, +1.1 mV at ss, 1.62 V, -40 C, res low.
+   **IBC from the tail line** (so the balance tracks I_R): the error amplifier's tail halved
+   at 125 C, the pair's cascode gate fell with IBC RCB, the pair went to triode and pm_cm
+   fell to 41.9 deg; **a cascoded load**: 4.5 mV (0.58 V between EO and VDD holds both
+   devices at the edge of saturation). **pm_cm 60.9 deg at ss, 1.62 V, -40 C, res low**:
+   the sense CS against the error pair's input capacitance lagged near the 11 MHz
+   crossover; CS 14 x 14 (from 7 x 7): 64.2 deg, pm_dm 1..2 deg lower for the load.
