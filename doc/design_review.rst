@@ -5,11 +5,13 @@ alder-drive: design review table
 One row for each finding of the design review of the plan (R1 to R9, by hand calculation
 before any circuit), of the review of the first whole circuit (R10 to R14, from its
 netlists and traces), of the review of the repairs (R15 to R19, by reading), and for each
-of the two cases of the second review of the plan. Figures name their runs; "sweep" means
-``signoff sim signoff/alder_drive.toml BENCH --corner C`` at tt, ss_hot, ff_cold and
-ss_cold and at the crossing ff, 1.62 V, 125 C (``--corner ff_cold --at vdd=1.62 --at
-temp=125``), schematic with estimated wire loads except the core, which runs from its
-extracted layout, 2026-12-22. The whole run's figures are in the README.
+of the two cases of the second review of the plan, and for the findings of this table's
+own passes. Figures name their runs: "corners" means the whole ``signoff run
+signoff/alder_drive.toml`` (``make signoff``) at tt, ss_hot, ff_cold and ss_cold, schematic
+with estimated wire loads except the core, which runs from its extracted layout;
+"crossings" means ``make crossings`` at five crossings of the specification's ranges
+(doc/crossings.md), every cell as its schematic; both 2026-12-22, on the same circuit. The
+corners' figures are in the README.
 
 Severity: critical (a binding row fails), serious (a row fails at a corner or crossing, or
 a figure is judged wrongly), minor (a budget or a second-order error).
@@ -29,24 +31,24 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        tail.
      - critical
      - Tails from a replica servo in bias (I_R RL = VSG of a 1/20 replica of the output
-       PMOS at the sinks' density); the injector trims only.
-     - loops prints inj_share_pct: 24.2..25.7% over the corners and 25.4% at the crossing
-       (sweep); row pm_bias (75.6..82.4 deg); gain and main at every corner.
+       PMOS at the sinks' density, 1/40 since the output PMOS is 320/1); the injector
+       trims only.
+     - loops prints inj_share_pct: 23.3..25.3% over the corners, 22.8..26.4% over the
+       crossings; row pm_bias (82.8..86.0 deg, corners); gain and main at every corner.
    * - R2
      - ss_cold: the NMOS normal switch at the 0.9 V summing node nearly off; G 1.84..1.87.
      - critical
      - Always-on replica switch RSW (half width, same devices and gate drive) at the
        summing-node end of Rf; both PMOS-led since R10.
-     - gain 1.995..2.009 over the corners, 1.973 at the crossing (sweep); main; crossing
-       ss_cold with res low in ``make crossings`` (doc/crossings.md).
+     - gain 1.998..2.011 over the corners, 1.974..2.010 over the crossings; main.
    * - R3
      - ss_hot: resistor-loaded stages give T 26..34 dB; gain error 5%, HD3 barely
        suppressed.
      - serious
      - The second stage carries the gain (cascoded sinks, light feedback load); since R10
-       the output PMOS is 160/1 for its output resistance; Rf centred on the spread.
-     - loops prints t_dm_10k_db: 36.2 dB ss_hot, 38.4 tt, 39.6 ff_cold, 40.9 ss_cold, 33.7
-       at the crossing (sweep); gain and hd3 at ss_hot.
+       the output PMOS is 320/1 for its output resistance; Rf centred on the spread.
+     - loops prints t_dm_10k_db: 36.5 dB ss_hot, 38.9 tt, 40.2 ff_cold, 41.6 ss_cold
+       (corners), 33.7 at ff, 1.62 V, 125 C (crossings); gain and hd3 at ss_hot.
    * - R4
      - CM loop: RC zero, crossover and wake don't fit; 30 dB leaves 90 mV of CM error at
        ss_hot.
@@ -55,18 +57,20 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        1.4 MHz, crossover 4.2..11.4 MHz; wake served by the precharge (R12). The plan's
        RC of 30..50 ns is not kept: with the 160/1 output PMOS on XP/XN, RC = 84 ns gave
        pm_cm 57.7 deg at the crossing.
-     - Row pm_cm: 63.3..67.3 deg over the corners, 63.7 at the crossing; loops prints
-       cm_err_mv (<= 1.1 mV at the corners, 3.0 mV at the crossing) and fc_cm_hz (sweep).
+     - Row pm_cm: 66.0..70.3 deg over the corners, 64.0 at the least of the crossings;
+       loops prints cm_err_mv (<= 1.04 mV at the corners, 1.5 mV over the crossings) and
+       fc_cm_hz.
    * - R5
      - ss_hot: output pole at 3 fc and a 0.8 pF summing node cost 25 deg; PM 55..58 deg.
      - serious
      - Cf across each Rf; output pole above 6 fc.
-     - Row pm_dm: 70.5..86.2 deg (sweep); settle at ss_hot 78 ns with the extracted core.
+     - Row pm_dm: 67.1..82.6 deg (corners), 66.1 at the least of the crossings; settle at
+       ss_hot 77.6 ns with the extracted core.
    * - R6
      - PLUS/MINUS: a single string's mutual resistance moves test gain by percents.
      - serious
      - Two mirrored strings, one a summing node, each tap path equal to Rs + Rin.
-     - Row selftest_gain: 0.08..0.69% over the corners, 0.20% at the crossing (sweep).
+     - Row selftest_gain: 0.08..0.69% over the corners, 0.05..0.49% over the crossings.
    * - R7
      - Supply ramp with EN high: the sequencer stays unknown; S_n and taps half on.
      - serious
@@ -84,7 +88,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - ss_cold: tails of 100..150 um2 slow the bias start-up past 500 ns.
      - serious
      - Tails 33/1 on their own diode leg; start-up legs kick VN, VP and SD while X is high.
-     - Row startup: 75.6..165.8 ns over the corners, 111 ns at the crossing (sweep).
+     - Row startup: 79.3..228.4 ns over the corners, 59.5..163.6 ns over the crossings.
    * - R10
      - hd3 -36.5 dBc at ss_cold, -47.8 at ss_hot: S_n and RSW (lvt NMOS at threshold)
        carry the whole signal current.
@@ -95,7 +99,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        then 320/1 at half the density (gds at the top crest 90.5 uS with 160/1 against
        64 uS of load; design failures, 24).
      - Rows hd3 and hd3_stretch (the README gives the four corners, extracted core);
-       -73.6 dBc at the crossing ff 1.62 V 125 C, the worst of ``make crossings``
+       -73.2 dBc at the crossing ff 1.62 V 125 C, the worst of ``make crossings``
        (doc/crossings.md).
    * - R11
      - ss_cold: pair VDS 53 mV (VCAS 1.077 V, an lvt diode on resistors to VSS).
@@ -105,17 +109,17 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        stack's current returned from the same node. Referring it to CMI itself coupled
        CMI's moves into the cascodes (settle at ss_hot 149 ns).
      - Row headroom (signoff/headroom.toml, >= 50 mV; the README gives the four corners):
-       94 mV ss_hot, 110 ss_cold, 71 at ff 1.62 V 125 C, 67.7 at ss 1.62 V -40 C res low
-       (``make crossings``); hd3 at ss_cold -80.8 dBc (sweep).
+       104.6 mV ss_hot, 151.6 ss_cold, 91.4 at the least of the crossings (ff, 1.62 V,
+       125 C); hd3 at ss_cold -84.1 dBc (corners).
    * - R12
      - Wake at ss_cold 996 ns: EO, parked at VDD, slews 1 V into the RC capacitor; the
        bias takes 250 ns.
      - serious
      - A precharge window (80..140 ns after RDY) joins EO to a diode replica of MINJ at 2x
        fed 2x the planned injection; start-up kicks for the bias.
-     - Row wake (bench starts with EO at VDD, prints cm_err_100ns_mv): 67..241 ns over the
-       corners, 138 ns at the crossing (sweep); planted fault circuit_precharge_open
-       (1074 ns at ss_cold).
+     - Row wake (bench starts with EO at VDD, prints cm_err_100ns_mv): 118.6..252.9 ns
+       over the corners, 112..175 ns over the crossings; planted fault
+       circuit_precharge_open (caught by the wake row in CI).
    * - R13
      - main at tt: the SAR switch's charge injection (+2.1%) absorbed by re-centring Rf.
      - serious

@@ -67,8 +67,9 @@ XCCM EO RCM sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 * above Vdsat at ss_cold, 37 at tt, but only 5 mV at ss_hot, where the 2/4 pair needs
 * most of the 0.9 V input CM as VGS (loops operating point, 2026-12-22; 6/1 kept 2 and 25
 * mV, 2/1 sat in triode at every corner). The tail's output resistance is then low at
-* ss_hot: the CM loop keeps 74 dB and the CM error 1.4 mV there, but this is open (the
-* design review table, own review).
+* ss_hot: the CM loop keeps 76 dB and the CM error 0.07 mV there (loops bench, make
+* signoff, 2026-12-22, with the 1.5/1 mirror load), but this is open (the design review
+* table, own review).
 XRCB IBC EBD VSS sky130_fd_pr__res_high_po_0p35 l=48
 XMEB EBD EBD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
 XMET ET EBD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32

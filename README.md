@@ -63,67 +63,72 @@ failed is listed in `signoff/pending`; SIGNOFF FAIL means something failed that 
 
 ## Results
 
-Made by `bash .ci/run` in a fresh clone (`make test`: `signoff run` on signoff/alder_drive.toml,
-signoff/headroom.toml and signoff/core.toml) on 2026-12-22. In signoff/alder_drive.toml the
+Made by `make signoff` (`signoff run` on signoff/alder_drive.toml, signoff/headroom.toml and
+signoff/core.toml) on 2026-12-22; `bash .ci/run` in a fresh clone of the same circuit ran the
+same runs with the same figures. In signoff/alder_drive.toml the
 gain-stage core runs from its drawn layout, extracted by Magic (capacitance only: 295 fF of
 wiring); every other cell is its schematic with estimated wire loads, which is why signoff
 labels the rows "on the schematic". Corners: tt 1.8 V 27 C; ss_hot 1.62 V 125 C res/cap
 high; ff_cold 1.98 V -40 C res/cap low; ss_cold 1.62 V -40 C res/cap high. Verdicts:
 alder_drive SIGNOFF OPEN (every failing item is in signoff/pending: the model, the
-sequencer's bench and flow), headroom SIGNOFF PASS, core SIGNOFF PASS (zero Magic and
+sequencer's bench and flow; its planted circuit fault caught), headroom SIGNOFF PASS, core SIGNOFF PASS (zero Magic and
 KLayout DRC errors, LVS match, its planted layout fault caught).
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | state |
 |---|---|---|---|---|---|---|
-| gain (core extracted) | 1.92..2.08 V/V | 1.999 | 1.996 | 1.995 | 2.009 | met |
-| settle (core extracted) | <= 150 ns | 47.4 | 75.7 | 27.7 | 66.4 | met |
-| hd3 (core extracted) | <= -63 dBc | -87.4 | -72.1 | -94.3 | -81.0 | met |
-| hd3_stretch | <= -70 dBc | -87.4 | -72.1 | -94.3 | -81.0 | met |
-| wake | <= 1000 ns | 149.6 | 230.2 | 67.3 | 246.8 | met |
-| idd | <= 1.2 mA (tt) | 0.771 | - | - | - | met |
-| offset (sigma, 20 seeded samples, tt) | <= 3 mV | 1.18 | - | - | - | met |
+| gain (core extracted) | 1.92..2.08 V/V | 2.001 | 1.998 | 1.998 | 2.011 | met |
+| settle (core extracted) | <= 150 ns | 46.1 | 77.6 | 28.9 | 66.6 | met |
+| hd3 (core extracted) | <= -63 dBc | -90.7 | -77.9 | -95.9 | -84.1 | met |
+| hd3_stretch | <= -70 dBc | -90.7 | -77.9 | -95.9 | -84.1 | met |
+| wake | <= 1000 ns | 141.8 | 235.7 | 118.6 | 252.9 | met |
+| idd | <= 1.2 mA (tt) | 0.708 | - | - | - | met |
+| offset (sigma, 20 seeded samples, tt) | <= 3 mV | 2.04 | - | - | - | met |
 | selftest_gain | <= 2 % | 0.30 | 0.66 | 0.08 | 0.69 | met |
-| selftest_zero | <= 10 mV | 8e-10 | 5e-7 | 4e-10 | 3e-9 | met |
-| main_tt, main | <= 4 % | 0.057 | 0.231 | 0.149 | 0.417 | met |
-| pm_dm | >= 60 deg | 75.6 | 80.5 | 70.5 | 86.0 | met |
-| pm_cm | >= 60 deg | 65.7 | 67.3 | 62.9 | 66.8 | met |
-| pm_bias | >= 60 deg | 79.4 | 82.1 | 76.2 | 77.5 | met |
-| startup | <= 500 ns | 100.5 | 163.6 | 76.3 | 129.3 | met |
-| no_zero_state (project row) | <= 10 mV | 0.19 | 1.40 | 0.22 | 0.62 | met |
-| zero_state_release (project row) | <= 10 mV | 0.19 | 1.39 | 0.22 | 0.65 | met |
-| headroom (project row, schematic) | >= 50 mV | 137.2 | 93.6 | 165.9 | 109.9 | met |
+| selftest_zero | <= 10 mV | 2e-9 | 5e-7 | 6e-9 | 9e-10 | met |
+| main_tt, main | <= 4 % | 0.028 | 0.124 | 0.057 | 0.514 | met |
+| pm_dm | >= 60 deg | 72.4 | 77.9 | 67.1 | 82.6 | met |
+| pm_cm | >= 60 deg | 67.9 | 68.3 | 66.0 | 70.3 | met |
+| pm_bias | >= 60 deg | 84.6 | 86.0 | 82.8 | 84.1 | met |
+| startup | <= 500 ns | 119.8 | 228.4 | 79.3 | 166.5 | met |
+| no_zero_state (project row) | <= 10 mV | 0.56 | 0.08 | 0.76 | 1.02 | met |
+| zero_state_release (project row) | <= 10 mV | 0.56 | 0.07 | 0.75 | 1.04 | met |
+| headroom (project row, schematic) | >= 50 mV | 139.0 | 104.6 | 165.3 | 151.6 | met |
 | core_a1 (core alone, extracted) | >= 6 V/V | 8.74 | 6.78 | 8.89 | 10.26 | met |
-| ipd (stretch, ff_cold at 125 C) | <= 1 uA | - | - | 5.69 | - | missed (stretch) |
+| ipd (stretch, ff_cold at 125 C) | <= 1 uA | - | - | 7.09 | - | missed (stretch) |
 | model, seq, flow rows | | | | | | not built (pending) |
 
 Loop figures printed by the loops bench (same run):
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| differential loop gain at 10 kHz, dB | 38.5 | 36.2 | 39.6 | 41.0 |
-| differential crossover, MHz | 26.8 | 16.8 | 37.8 | 30.7 |
-| CM loop gain at 1 kHz, dB | 70.9 | 73.2 | 70.7 | 68.0 |
-| CM crossover, MHz | 7.4 | 4.3 | 11.7 | 8.7 |
-| bias servo loop gain at 10 Hz, dB | 37.6 | 35.1 | 39.3 | 38.0 |
-| injector share of the tail, % | 25.7 | 25.4 | 26.1 | 24.7 |
-| output CM error, mV | -0.19 | -1.39 | 0.22 | 0.62 |
-| summing node C_sum, pF | 0.60 | 0.63 | 0.60 | 0.52 |
-| (Rs + Rin) C_sum, ns | 6.1 | 7.5 | 5.1 | 5.9 |
+| differential loop gain at 10 kHz, dB | 38.9 | 36.5 | 40.2 | 41.6 |
+| differential crossover, MHz | 24.9 | 15.2 | 35.5 | 29.7 |
+| CM loop gain at 1 kHz, dB | 71.9 | 76.3 | 71.0 | 68.0 |
+| CM crossover, MHz | 6.8 | 4.0 | 10.9 | 8.3 |
+| bias servo loop gain at 10 Hz, dB | 37.9 | 35.5 | 39.6 | 39.4 |
+| injector share of the tail, % | 25.1 | 25.2 | 25.3 | 23.3 |
+| output CM error, mV | 0.56 | -0.07 | 0.75 | 1.02 |
+| summing node C_sum, pF | 0.61 | 0.63 | 0.60 | 0.52 |
+| (Rs + Rin) C_sum, ns | 6.1 | 7.5 | 5.2 | 5.9 |
 | Rf Cf, ns | 5.7 | 7.6 | 4.2 | 6.9 |
 
-main also prints the SAR switch's own pedestal after the sampling instant (28..57 mV over the
+main also prints the SAR switch's own pedestal after the sampling instant (25..52 mV over the
 corners, a figure of the bench's SAR switch, not of the driver). The drawn core is 6167 um2
 (signoff's core.area_um2; 77.9 x 78.6 um), against the plan's 0.02 mm2; the layout picture
 is doc/core_layout.png.
 
 Outside CI: `make crossings` passes every row at five crossings of the specification's
-ranges (doc/crossings.md; HD3 -66.6 dBc at ff, 1.62 V, 125 C, the worst); `make mismatch`
-records selftest, settle, wake and loops over 20 seeded samples at ss_cold
-(doc/mismatch.md): the self-test's shorted output spreads to 11.5 mV and its gain error to
-3.25% on the worst samples, listed in signoff/pending. Both were run before cmfb's
-error-amplifier tail went from 6/1 to 12/1 (same current) and not rerun since.
+ranges (doc/crossings.md; HD3 -73.2 dBc at ff, 1.62 V, 125 C, the worst; pm_cm 64.0 deg,
+pm_dm 66.1 deg and headroom 91.4 mV at the least); `make mismatch` records selftest,
+settle, wake and loops over 20 seeded samples at ss_cold (doc/mismatch.md): the
+self-test's gain error reaches 2.80% (4 of 20 samples over 2%) and its shorted output
+8.65 mV. The offset budget by sensitivity (doc/offset.md) gives 1.71 mV sigma at tt and
+1.82 mV at ss_cold at the driver's input, the drawn pair alone 1.47 mV; the 20-sample CI
+row reads one draw of it. All three were run on 2026-12-22 on the circuit of these
+results.
 
 Not met and listed in signoff/pending: the model, the sequencer's signoff bench and flow,
 the datasheet, the model-moving circuit fault and the logic fault (not built yet); the
-sequencer's share of ipd; ipd (stretch); the plan's HD3 bar of -70 dBc at the crossing ff,
-1.62 V, 125 C; the plan's (Rs + Rin) C_sum budget of 3..4 ns; the self-test under mismatch.
+sequencer's share of ipd; ipd (stretch); the plan's (Rs + Rin) C_sum budget of 3..4 ns
+(four recorded attempts); the self-test under mismatch (the offset that the drawn pair
+sets).
