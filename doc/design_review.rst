@@ -194,7 +194,10 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        slows the CM loop's recovery. The error amplifier's gain is lowest there (12 at
        ff, 1.62 V, 125 C), which the next row's CM error shows.
      - loops operating point at each corner (device margins read from a scratch copy of the
-       loops deck, 2026-12-22); loops prints cm_err_mv and t_cm_1k_db.
+       loops deck, 2026-12-22); loops prints cm_err_mv and t_cm_1k_db. With the 1.5/1
+       mirror load, a scratch copy of the headroom deck that saves XMET's operating point
+       (top crest, 2026-12-22) reads 87 mV above Vdsat at ss_cold and 6 mV at ff, 1.62 V,
+       125 C, res low.
    * - Own review (crossings after the 320/1 output PMOS)
      - Output CM 7.2 mV low at ff, 1.62 V, 125 C (no_zero_state 7.27 mV against 10 mV):
        the error amplifier's mirror balanced at 35 uA of injection, the loop needed 19.7 uA

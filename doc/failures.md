@@ -163,3 +163,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    devices at the edge of saturation). **pm_cm 60.9 deg at ss, 1.62 V, -40 C, res low**:
    the sense CS against the error pair's input capacitance lagged near the 11 MHz
    crossover; CS 14 x 14 (from 7 x 7): 64.2 deg, pm_dm 1..2 deg lower for the load.
+28. **The mismatch record carried a whole signoff report in its run line, and `make
+   mismatch` took twice as long** (2026-12-22). Cause: the run's name holds backticks,
+   and the Makefile passed it in double quotes, so the shell ran `signoff run
+   sweeps/mismatch.toml` a second time to fill them. Fix: single quotes; the record was
+   regenerated from the run's values.
