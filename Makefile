@@ -7,13 +7,15 @@
 #   make layout   the drawn core, build/layout/core.gds (mk/layout.mk)
 #   make crossings  each block's shortest bench at the crossings of the specification's
 #                   ranges (sweeps/crossings.toml), outside CI; recorded in doc/crossings.md
+#   make plots      the datasheet's curves (doc/*.png) from the last `make signoff`'s records,
+#                   by tools/plots.py; PLOTS_RUN names that run (command and date)
 #   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
 #                   samples (sweeps/mismatch.toml), outside CI; writes doc/mismatch.md
 
 CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
 BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup zerostate
 
-.PHONY: all run test tt signoff pending crossings mismatch
+.PHONY: all run test tt signoff pending crossings mismatch plots
 all: rtl
 
 include mk/rtl.mk
@@ -39,6 +41,10 @@ mismatch: rtl layout
 	-signoff run sweeps/mismatch.toml --out build/signoff/mismatch
 	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch/spec/values.csv \
 	  --run '$(MISMATCH_RUN)' --out doc/mismatch.md
+
+PLOTS_RUN ?= make signoff, $(shell date +%F)
+plots:
+	$(PYTHON) tools/plots.py --spec-dir build/signoff/alder_drive/spec --run '$(PLOTS_RUN)' --out-dir doc
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending

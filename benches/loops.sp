@@ -218,5 +218,11 @@ echo "fc_bias_hz = $&fcbh"
 echo "t_dm_10k_db = $&t0d"
 echo "t_cm_1k_db = $&t0c"
 echo "t_bias_10_db = $&t0bd"
+* the records for the datasheet's loop plots (tools/plots.py): |T| in dB and its phase
+setplot ac4
+set wr_singlescale
+set wr_vecnames
+wrdata loops_dm.txt tdd phd
+wrdata loops_cm.txt tcd phc
 .endc
 .end

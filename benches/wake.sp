@@ -33,5 +33,9 @@ let t100 = ten+100n
 meas tran cm100 find vcm at=t100
 let cme = 1000*cm100
 echo "cm_err_100ns_mv = $&cme"
+* the record for the datasheet's wake plot (tools/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt vd v(en)
 .endc
 .end
