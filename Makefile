@@ -9,13 +9,15 @@
 #                   ranges (sweeps/crossings.toml), outside CI; recorded in doc/crossings.md
 #   make plots      the datasheet's curves (doc/*.png) from the last `make signoff`'s records,
 #                   by tools/plots.py; PLOTS_RUN names that run (command and date)
+#   make area       doc/area.md, the analog blocks' area estimate (tools/area.py) from the
+#                   schematics and the drawn core's area in the last `make signoff`
 #   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
 #                   samples (sweeps/mismatch.toml), outside CI; writes doc/mismatch.md
 
 CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
 BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup zerostate
 
-.PHONY: all run test tt signoff pending crossings mismatch plots
+.PHONY: all run test tt signoff pending crossings mismatch plots area
 all: rtl
 
 include mk/rtl.mk
@@ -45,6 +47,10 @@ mismatch: rtl layout
 PLOTS_RUN ?= make signoff, $(shell date +%F)
 plots:
 	$(PYTHON) tools/plots.py --spec-dir build/signoff/alder_drive/spec --run '$(PLOTS_RUN)' --out-dir doc
+
+# the analog blocks' area estimate, calibrated on the drawn core (after make signoff)
+area:
+	$(PYTHON) tools/area.py --report build/signoff/core/report.json > doc/area.md
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
