@@ -49,8 +49,9 @@ plots:
 	$(PYTHON) tools/plots.py --spec-dir build/signoff/alder_drive/spec --run '$(PLOTS_RUN)' --out-dir doc
 
 # the analog blocks' area estimate, calibrated on the drawn core (after make signoff)
+AREA_RUN ?= `signoff run signoff/core.toml` in make signoff, $(shell date +%F)
 area:
-	$(PYTHON) tools/area.py --report build/signoff/core/report.json > doc/area.md
+	$(PYTHON) tools/area.py --report build/signoff/core/report.json --run '$(AREA_RUN)' > doc/area.md
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
