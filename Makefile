@@ -9,6 +9,8 @@
 #                   ranges (sweeps/crossings.toml), outside CI; recorded in doc/crossings.md
 #   make plots      the datasheet's curves (doc/*.png) from the last `make signoff`'s records,
 #                   by tools/plots.py; PLOTS_RUN names that run (command and date)
+#   make results    the results table of README.md and doc/datasheet.md (tools/results_table.py)
+#                   from the last `make signoff`; RESULTS_RUN names that run
 #   make area       doc/area.md, the analog blocks' area estimate (tools/area.py) from the
 #                   schematics and the drawn core's area in the last `make signoff`
 #   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
@@ -17,7 +19,7 @@
 CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
 BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup zerostate
 
-.PHONY: all run test tt signoff pending crossings mismatch plots area
+.PHONY: all run test tt signoff pending crossings mismatch plots area results
 all: rtl
 
 include mk/rtl.mk
@@ -47,6 +49,11 @@ mismatch: rtl layout
 PLOTS_RUN ?= make signoff, $(shell date +%F)
 plots:
 	$(PYTHON) tools/plots.py --spec-dir build/signoff/alder_drive/spec --run '$(PLOTS_RUN)' --out-dir doc
+
+# the results table of README.md and doc/datasheet.md from the last make signoff
+RESULTS_RUN ?= `make signoff` (signoff run on each configuration in signoff/), $(shell date +%F)
+results:
+	$(PYTHON) tools/results_table.py --build build/signoff --run '$(RESULTS_RUN)' README.md doc/datasheet.md
 
 # the analog blocks' area estimate, calibrated on the drawn core (after make signoff)
 AREA_RUN ?= `signoff run signoff/core.toml` in make signoff, $(shell date +%F)
