@@ -1,0 +1,86 @@
+"""Cases of the report generators: tools/results_table.py and tools/area.py."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import area  # noqa: E402
+import results_table as rt  # noqa: E402
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w", encoding="utf-8") as fh:
+        fh.write(text)
+
+
+def test_state_judges_both_bounds_and_every_corner():
+    row = {"min": 1.92, "max": 2.08}
+    assert rt.state(row, {"tt": (2.0, "tt"), "ss_hot": (1.95, "ss_hot")}) == "met"
+    # the worst corner decides, in either order
+    assert rt.state(row, {"tt": (2.0, "tt"), "ss_hot": (2.09, "ss_hot")}) == "missed"
+    assert rt.state(row, {"tt": (1.91, "tt"), "ss_hot": (2.0, "ss_hot")}) == "missed"
+    assert rt.state({"max": 1, "stretch": True}, {"ff_cold": (7.1, "ff_cold")}) == "missed (stretch)"
+    assert rt.state(row, {}) == "not measured"
+
+
+def test_limit_text():
+    assert rt.limit({"min": 1.92, "max": 2.08, "unit": "V/V"}) == ">= 1.92 and <= 2.08 V/V"
+    assert rt.limit({"max": 150, "unit": "ns"}) == "<= 150 ns"
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(rt.TableError):
+        rt.load_values(str(tmp_path / "values.csv"))
+
+
+def test_garbled_value_fails(tmp_path):
+    p = tmp_path / "values.csv"
+    write(str(p), "row,where,value,unit,netlist\ngain,tt,2.0x,V/V,schematic\n")
+    with pytest.raises(rt.TableError):
+        rt.load_values(str(p))
+
+
+def test_values_by_corner(tmp_path):
+    p = tmp_path / "values.csv"
+    write(str(p), "row,where,value,unit,netlist\noffset,\"tt, sigma of 20 samples\",2.04,mV,schematic\n"
+                  "ipd,ff_cold temp=125,7.09,uA,schematic\n")
+    v = rt.load_values(str(p))
+    assert v["offset"]["tt"][0] == pytest.approx(2.04)
+    assert v["ipd"]["ff_cold"][0] == pytest.approx(7.09)
+
+
+def test_update_needs_markers(tmp_path):
+    p = tmp_path / "README.md"
+    write(str(p), "no markers here\n")
+    with pytest.raises(rt.TableError):
+        rt.update(str(p), "table")
+    write(str(p), f"a\n{rt.START}\nold\n{rt.END}\nb\n")
+    rt.update(str(p), "new")
+    text = p.read_text()
+    assert "new" in text and "old" not in text and text.startswith("a\n") and text.endswith("b\n")
+
+
+def test_area_footprints(tmp_path):
+    p = tmp_path / "cell.spice"
+    write(str(p), "* a cell\n"
+                  "XM1 d g s b sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1 as=1 pd=1 ps=1\n"
+                  "XR1 a b VSS sky130_fd_pr__res_high_po_0p69 l=4\n"
+                  "XC1 a b sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n"
+                  "XI1 a VSS VSS VDD VDD y sky130_fd_sc_hd__inv_1\n")
+    dev, mim, n = area.footprint(str(p), {"sky130_fd_sc_hd__inv_1": 3.7536})
+    assert n == 4
+    assert mim == pytest.approx(100.0)
+    assert dev == pytest.approx(2 * 1.6 * 5.6 + 1.89 * 6.4 + 3.7536)
+
+
+def test_area_unknown_device_fails(tmp_path):
+    p = tmp_path / "cell.spice"
+    write(str(p), "XQ1 c b e sky130_fd_pr__pnp_05v5_W0p68L0p68\n")
+    with pytest.raises(area.AreaError):
+        area.footprint(str(p), {})
+    write(str(p), "* nothing\n")
+    with pytest.raises(area.AreaError):
+        area.footprint(str(p), {})
