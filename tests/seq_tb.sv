@@ -6,24 +6,36 @@
 //   dut_b: EN tied high from time 0 (a supply ramp with EN held high) and RDY
 //          rising late; its clock runs all the time.
 // Cases (each named in the messages):
-//   b_ramp       dut_b: held in reset while RDY is low, TEST already high at
-//                release; the sequence then runs once, whole.
-//   a_powerdown  dut_a: in reset while EN is low, clock gated.
-//   a_sequence   dut_a: TEST rise -> SHORT 64, PLUS 64, MINUS 64 clocks, DONE
-//                held while TEST is high, NORMAL once TEST falls.
-//   a_abort      dut_a: a TEST pulse that falls mid-sequence (in PLUS).
-//   a_en_drop    dut_a: EN falls between clock edges in MINUS: outputs go to
-//                reset at once (asynchronous assert, no clock).
-//   a_rdy_drop   dut_a: RDY falls with EN high, clock running.
-//   a_rewake     dut_a: EN rises again with TEST still high: release takes
-//                two clocks, then the sequence runs whole.
-//   a_illegal    dut_a: two phase flops forced high: next clock is NORMAL.
-//   a_again      dut_a: a second full sequence after the others.
+//   b_ramp         dut_b: held in reset while RDY is low, TEST already high at
+//                  release; the sequence then runs once, whole.
+//   a_powerdown    dut_a: in reset while EN is low, clock gated.
+//   a_sequence     dut_a: TEST rise -> SHORT 64, PLUS 64, MINUS 64 clocks, DONE
+//                  held while TEST is high (200 clocks, past any count of a
+//                  phase), NORMAL once TEST falls.
+//   a_abort_short, a_abort_plus, a_abort_minus
+//                  dut_a: a TEST pulse that falls mid-phase: NORMAL 3 clocks
+//                  later, and no phase or DONE for 200 clocks after.
+//   a_after_abort  dut_a: a whole sequence after the aborts (the counter
+//                  starts from zero again).
+//   a_en_drop      dut_a: EN falls between clock edges in MINUS: outputs go to
+//                  reset at once (asynchronous assert, no clock).
+//   a_rewake       dut_a: EN rises again with TEST still high: release takes
+//                  two clocks, then the sequence runs whole.
+//   a_rdy_drop     dut_a: RDY falls in DONE with EN high, clock running.
+//   a_rdy_short    dut_a: RDY falls in SHORT with EN and TEST high; held in
+//                  reset 10 clocks, then released on the second clock after
+//                  RDY rises and the sequence runs whole from its start.
+//   a_illegal_*    dut_a: illegal states (two or more of SELZ, SELP, SELM,
+//                  DONE forced high): the next clock is NORMAL, and NORMAL
+//                  holds while TEST stays high.
+//   a_again        dut_a: a second full sequence after the others.
 // Every clock (falling edge) both instances' outputs are checked for X/Z
 // (unknown_outputs) and for SELN = NOT(SELZ|SELP|SELM) with at most one of
-// SELZ/SELP/SELM/DONE high (failures), outside the forced illegal state.
-// Prints "failures = N" and "unknown_outputs = N"; exits through $fatal when
-// either is non-zero, else $finish.
+// SELZ/SELP/SELM/DONE high (failures), outside the forced illegal states.
+// Every limit is a count of clocks. Prints "failures = N" and
+// "unknown_outputs = N", then $finish, whatever the counts (benches/seq.sh
+// and the signoff rows judge them). A bench that does not reach its end
+// within 20000 clocks stops through $fatal without the figures.
 
 `timescale 1ns/1ps
 
@@ -31,6 +43,7 @@ module seq_tb;
 
     localparam real TCLK = 100.0;   // the plan's 100 ns clock period
     localparam int  PHASE = 64;
+    localparam int  HOLD  = 200;    // clocks DONE or NORMAL must hold: > 3 phases
 
     logic clk = 1'b0;
     always #(TCLK / 2) clk = ~clk;
@@ -58,7 +71,7 @@ module seq_tb;
     int failures = 0;
     int unknown_outputs = 0;
     int checks = 0;
-    bit forcing = 1'b0;      // the a_illegal case is forcing an illegal state
+    bit forcing = 1'b0;      // an a_illegal_* case is forcing an illegal state
     bit use_b = 1'b0;        // which instance the sequence tasks observe
 
     typedef enum int {NORMAL = 0, SHORT = 1, PLUS = 2, MINUS = 3, DONE = 4, BAD = 5} phase_t;
@@ -161,14 +174,62 @@ module seq_tb;
         wait_phase(SHORT, 10, n);
         check(n == 2, $sformatf("%s: SHORT seen %0d clocks after TEST rose, not 3", name, n + 1));
         expect_phases(name);
-        run_length(DONE, 20, n);
-        check(n == 20, $sformatf("%s: DONE not held while TEST is high (%0d clocks)", name, n));
+        run_length(DONE, HOLD, n);
+        check(n == HOLD, $sformatf("%s: DONE not held while TEST is high (%0d clocks)", name, n));
         #(TCLK / 3) test_a = 1'b0;
         @(negedge clk);
         wait_phase(NORMAL, 10, n);
         check(n == 2, $sformatf("%s: NORMAL seen %0d clocks after TEST fell, not 3", name, n + 1));
         run_length(NORMAL, 10, n);
         check(n == 10, $sformatf("%s: NORMAL not held after TEST fell", name));
+    endtask
+
+    // TEST rises, falls 10 clocks into phase p: NORMAL 3 clocks later (the
+    // synchroniser's two flops and the phase flops), then nothing for HOLD
+    // clocks (an aborted sequence neither goes on nor raises DONE).
+    task automatic abort_in(input phase_t p, input string name);
+        int n;
+        @(negedge clk);
+        #(TCLK / 3) test_a = 1'b1;
+        wait_phase(p, 3 * PHASE + 10, n);
+        check(phase_a() == p, $sformatf("%s: phase %0d not reached", name, p));
+        repeat (10) @(negedge clk);
+        #(TCLK / 3) test_a = 1'b0;
+        @(negedge clk);
+        wait_phase(NORMAL, 10, n);
+        check(n == 2, $sformatf("%s: NORMAL seen %0d clocks after TEST fell, not 3", name, n + 1));
+        run_length(NORMAL, HOLD, n);
+        check(n == HOLD, $sformatf("%s: the sequence went on after TEST fell", name));
+    endtask
+
+    // From SHORT with TEST high, force the flops in mask {selz, selp, selm,
+    // done} high for 1 ns (they hold it until the next clock): the next clock
+    // must give NORMAL, which holds while TEST stays high (no new rise).
+    task illegal_case(input logic [3:0] mask, input string name);
+        int n;
+        @(negedge clk);
+        #(TCLK / 3) test_a = 1'b1;
+        wait_phase(SHORT, 10, n);
+        repeat (5) @(negedge clk);
+        forcing = 1'b1;
+        if (mask[3]) force dut_a.selz = 1'b1;
+        if (mask[2]) force dut_a.selp = 1'b1;
+        if (mask[1]) force dut_a.selm = 1'b1;
+        if (mask[0]) force dut_a.done = 1'b1;
+        #1;
+        release dut_a.selz;
+        release dut_a.selp;
+        release dut_a.selm;
+        release dut_a.done;
+        check({selz_a, selp_a, selm_a, done_a} == (mask | 4'b1000),
+              $sformatf("%s: could not force the illegal state", name));
+        @(negedge clk);
+        forcing = 1'b0;
+        check(phase_a() == NORMAL, $sformatf("%s: illegal state did not go to NORMAL (phase %0d)", name, phase_a()));
+        run_length(NORMAL, 20, n);
+        check(n == 20, $sformatf("%s: NORMAL not held after the illegal state", name));
+        test_a = 1'b0;
+        repeat (5) @(negedge clk);
     endtask
 
     initial begin
@@ -214,17 +275,11 @@ module seq_tb;
         // ---- a_sequence ------------------------------------------------------
         full_sequence_a("a_sequence");
 
-        // ---- a_abort: TEST falls in PLUS ------------------------------------
-        @(negedge clk);
-        #(TCLK / 3) test_a = 1'b1;
-        wait_phase(PLUS, 100, n);
-        repeat (10) @(negedge clk);
-        #(TCLK / 3) test_a = 1'b0;
-        @(negedge clk);
-        wait_phase(NORMAL, 10, n);
-        check(n == 2, $sformatf("a_abort: NORMAL seen %0d clocks after TEST fell, not 3", n + 1));
-        run_length(NORMAL, 300, n);
-        check(n == 300, "a_abort: the sequence went on after TEST fell");
+        // ---- a_abort_*: TEST falls mid-phase, then a whole sequence ------
+        abort_in(SHORT, "a_abort_short");
+        abort_in(PLUS, "a_abort_plus");
+        abort_in(MINUS, "a_abort_minus");
+        full_sequence_a("a_after_abort");
 
         // ---- a_en_drop: EN falls between edges in MINUS ---------------------
         @(negedge clk);
@@ -255,23 +310,31 @@ module seq_tb;
         repeat (10) @(negedge clk);
         check(phase_a() == NORMAL, "a_rdy_drop: not NORMAL after RDY rose with TEST low");
 
-        // ---- a_illegal: SHORT and PLUS flops both high -----------------------
+        // ---- a_rdy_short: RDY falls in SHORT, rises with TEST still high --
         @(negedge clk);
         #(TCLK / 3) test_a = 1'b1;
         wait_phase(SHORT, 10, n);
-        repeat (5) @(negedge clk);
-        forcing = 1'b1;
-        force dut_a.selp = 1'b1;
-        #1 release dut_a.selp;
-        check(selz_a && selp_a, "a_illegal: could not force the illegal state");
+        repeat (20) @(negedge clk);
+        #(TCLK / 10) rdy_a = 1'b0;
+        #1 check(phase_a() == NORMAL, "a_rdy_short: outputs not reset at once when RDY fell");
+        repeat (10) begin
+            @(negedge clk);
+            check(phase_a() == NORMAL, "a_rdy_short: not held in reset while RDY is low");
+        end
+        #(TCLK / 3) rdy_a = 1'b1;
         @(negedge clk);
-        forcing = 1'b0;
-        check(phase_a() == NORMAL, $sformatf("a_illegal: illegal state did not go to NORMAL (phase %0d)", phase_a()));
-        // TEST is still high but did not rise again: NORMAL holds.
-        run_length(NORMAL, 20, n);
-        check(n == 20, "a_illegal: NORMAL not held after the illegal state");
+        wait_phase(SHORT, 20, n);
+        check(n == 4, $sformatf("a_rdy_short: SHORT seen %0d clocks after RDY rose, not 5", n + 1));
+        expect_phases("a_rdy_short");
         test_a = 1'b0;
         repeat (5) @(negedge clk);
+        check(phase_a() == NORMAL, "a_rdy_short: not NORMAL after TEST fell");
+
+        // ---- a_illegal_*: two or more phase flops high ------------------------
+        illegal_case(4'b0100, "a_illegal_short_plus");
+        illegal_case(4'b0010, "a_illegal_short_minus");
+        illegal_case(4'b0001, "a_illegal_short_done");
+        illegal_case(4'b0111, "a_illegal_all");
 
         // ---- a_again: one more whole sequence -------------------------------
         full_sequence_a("a_again");
@@ -279,16 +342,14 @@ module seq_tb;
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
-        if (failures != 0 || unknown_outputs != 0)
-            $fatal(1, "sequencer bench: %0d failures, %0d unknown outputs", failures, unknown_outputs);
         $finish;
     end
 
-    // A hung case must not run for ever: a limit by clock count.
+    // Every wait above is bounded, so the cases end within about 4000 clocks
+    // whatever the sequencer does; a bench that runs on is itself broken and
+    // stops without its figures (benches/seq.sh then fails to run).
     initial begin
         repeat (20000) @(posedge clk);
-        $display("failures = %0d", failures + 1);
-        $display("unknown_outputs = %0d", unknown_outputs);
         $fatal(1, "sequencer bench did not finish within 20000 clocks");
     end
 
