@@ -3,9 +3,11 @@
 #
 #   rtl       build/rtl/alder_seq.vvp, the compiled Icarus simulation that
 #             spice/seq.spice loads through XSPICE d_cosim (simulation="ivlng")
-#   seq-test  the self-checking Icarus bench tests/seq_tb.sv; prints
-#             "failures = N" and "unknown_outputs = N" and exits non-zero
-#             when either is not 0, or when anything fails to build or run
+#   seq-test  the self-checking Icarus bench tests/seq_tb.sv through
+#             benches/seq.sh, the same script as signoff's bench "seq" (it
+#             builds into build/rtl here); prints "failures = N" and
+#             "unknown_outputs = N" and exits non-zero when either is not 0,
+#             or when anything fails to build or run
 #   seq-cells the cell count of the sequencer after synthesis to
 #             sky130_fd_sc_hd (yosys), against the plan's 60 cells
 
@@ -17,8 +19,6 @@ PDK_ROOT ?= /opt/pdk
 RTL_DIR   := build/rtl
 SEQ_SRC   := rtl/alder_seq.sv
 SEQ_VVP   := $(RTL_DIR)/alder_seq.vvp
-SEQ_TB    := tests/seq_tb.sv
-SEQ_TBVVP := $(RTL_DIR)/seq_tb.vvp
 SEQ_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_MAX_CELLS := 60
 
@@ -30,20 +30,13 @@ rtl: $(SEQ_VVP)
 $(SEQ_VVP): $(SEQ_SRC) | $(RTL_DIR)
 	$(IVERILOG) -g2012 -Wall -s alder_seq -o $@ $(SEQ_SRC)
 
-$(SEQ_TBVVP): $(SEQ_SRC) $(SEQ_TB) | $(RTL_DIR)
-	@$(IVERILOG) -g2012 -Wall -s seq_tb -o $@ $(SEQ_SRC) $(SEQ_TB)
-
 $(RTL_DIR):
 	@mkdir -p $@
 
-# vvp returns non-zero through $fatal; the figures are checked here as well,
-# so a bench that ends without printing them fails too.
-seq-test: $(SEQ_TBVVP)
-	@$(VVP) -n $(SEQ_TBVVP) > $(RTL_DIR)/seq_tb.log 2>&1; status=$$?; \
-	cat $(RTL_DIR)/seq_tb.log; \
-	test $$status -eq 0 || exit 1; \
-	grep -qx 'failures = 0' $(RTL_DIR)/seq_tb.log || exit 1; \
-	grep -qx 'unknown_outputs = 0' $(RTL_DIR)/seq_tb.log || exit 1
+# --gate: a figure other than 0 exits non-zero as well (under signoff the
+# rows judge the figures instead).
+seq-test:
+	@SIGNOFF_DIR=$(RTL_DIR) IVERILOG=$(IVERILOG) VVP=$(VVP) bash benches/seq.sh --gate
 
 seq-cells: | $(RTL_DIR)
 	@TMPDIR=/tmp $(YOSYS) -q -l $(RTL_DIR)/seq_synth.log -p "read_slang $(SEQ_SRC); \
