@@ -36,7 +36,10 @@ the top `spice/alder_drive.spice` (wiring and estimated wire loads of the cells 
 and `spice/seq.spice` (the sequencer `rtl/alder_seq.sv` in ngspice through d_cosim/Icarus);
 `layout/core.py` the drawn gain-stage core (gdstk; `make layout` writes
 build/layout/core.gds, `make layout-png` the picture doc/core_layout.png); `benches/` plain
-ngspice decks; `tools/` the settling and FFT measurements, the wrdata reader, the mismatch
+ngspice decks and `benches/seq.sh`, the sequencer's logic bench (signoff's bench seq and
+`make seq-test`: it builds `rtl/alder_seq.sv` and `tests/seq_tb.sv` with Icarus, runs the
+self-checking bench with its reset test, where EN never goes low, and prints failures and
+unknown_outputs); `tools/` the settling and FFT measurements, the wrdata reader, the mismatch
 table and the gm/ID table generator (`doc/gmid/`, generated); `tests/` pytest cases, the
 sequencer's Icarus bench and the planted faults (`tests/faults/`); `signoff/` the sign-off
 configurations (alder_drive: every row, with the core extracted; core: the drawn core's
@@ -95,7 +98,9 @@ KLayout DRC errors, LVS match, its planted layout fault caught).
 | headroom (project row, schematic) | >= 50 mV | 139.0 | 104.6 | 165.3 | 151.6 | met |
 | core_a1 (core alone, extracted) | >= 6 V/V | 8.74 | 6.78 | 8.89 | 10.26 | met |
 | ipd (stretch, ff_cold at 125 C) | <= 1 uA | - | - | 7.09 | - | missed (stretch) |
-| model, seq, flow rows | | | | | | not built (pending) |
+| seq_bench (Icarus, tt alone; see below) | 0 failures | 0 | - | - | - | met |
+| seq_unknown (Icarus, tt alone) | 0 unknown outputs | 0 | - | - | - | met |
+| model, flow rows | | | | | | not built (pending) |
 
 Loop figures printed by the loops bench (same run):
 
@@ -127,8 +132,13 @@ self-test's gain error reaches 2.80% (4 of 20 samples over 2%) and its shorted o
 row reads one draw of it. All three were run on 2026-12-22 on the circuit of these
 results.
 
-Not met and listed in signoff/pending: the model, the sequencer's signoff bench and flow,
-the datasheet, the model-moving circuit fault and the logic fault (not built yet); the
+The sequencer's rows came after that run: `signoff sim signoff/alder_drive.toml seq`
+(2026-12-22) printed failures = 0 and unknown_outputs = 0 (6224 checks over 3058 clocks),
+and on a copy with the planted logic fault logic_short_63 (SHORT 63 clocks) the same
+command printed failures = 6, which the seq_bench row misses.
+
+Not met and listed in signoff/pending: the model, the sequencer's flow, the datasheet and
+the model-moving circuit fault (not built yet); the
 sequencer's share of ipd; ipd (stretch); the plan's (Rs + Rin) C_sum budget of 3..4 ns
 (four recorded attempts); the self-test under mismatch (the offset that the drawn pair
 sets).
