@@ -168,3 +168,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    and the Makefile passed it in double quotes, so the shell ran `signoff run
    sweeps/mismatch.toml` a second time to fill them. Fix: single quotes; the record was
    regenerated from the run's values.
+29. **The sequencer's bench let two likely slips through** (tests/seq_tb.sv, 2026-12-22).
+   A DONE that timed out after 64 clocks, and a phase counter not cleared on an abort,
+   both passed. Cause: DONE was watched for 20 clocks only, and no phase length was checked
+   after an abort. Fix: DONE held and watched for 200 clocks; aborts in each phase, then a
+   whole sequence with exact phase lengths, and the same after RDY falls mid-sequence. Both
+   slips, tried on a scratch copy of the RTL, now give failures (6 and 2).
+30. **The sequencer's bench could not be judged by the sign-off.** It called `$fatal` when
+   a count was not 0, so a bench that found failures and one that crashed both ended with
+   a non-zero exit, and a crash does not count as catching a fault. Fix: the bench always
+   ends after printing failures and unknown_outputs; benches/seq.sh fails only when the
+   bench cannot run (missing tool, build error, crash, time-out, a figure not printed);
+   `make seq-test` adds --gate to fail on a count other than 0.
