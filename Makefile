@@ -5,6 +5,8 @@
 #                 configuration in signoff/, then signoff/pending
 #   make tt       every bench once at typical (while designing)
 #   make layout   the drawn core, build/layout/core.gds (mk/layout.mk)
+#   make flow     the sequencer through the stock OpenROAD flow, build/flow (mk/flow.mk);
+#                 make seq-cells-spice then writes spice/seq_cells.spice from its netlist
 #   make crossings  each block's shortest bench at the crossings of the specification's
 #                   ranges (sweeps/crossings.toml), outside CI; recorded in doc/crossings.md
 #   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
@@ -19,6 +21,7 @@ all: rtl
 include mk/rtl.mk
 include mk/tools.mk
 include mk/layout.mk
+include mk/flow.mk
 
 run: rtl layout
 	signoff sim signoff/alder_drive.toml main --corner tt
