@@ -34,10 +34,14 @@ summing nodes from one 0.900 V node.
 Files: `spice/` one leaf cell a file (core, outstage, cmfb, bias, fbnet, testmux, enbuf),
 the top `spice/alder_drive.spice` (wiring and estimated wire loads of the cells not drawn)
 and `spice/seq.spice` (the sequencer `rtl/alder_seq.sv` in ngspice through d_cosim/Icarus);
+`spice/seq_cells.spice` the routed sequencer's kit cells at transistor level (generated);
+`flow/` the sequencer through the stock OpenROAD flow (`flow/run_flow.py`, its
+`config.mk` and SDC);
 `layout/core.py` the drawn gain-stage core (gdstk; `make layout` writes
 build/layout/core.gds, `make layout-png` the picture doc/core_layout.png); `benches/` plain
 ngspice decks; `tools/` the settling and FFT measurements, the wrdata reader, the mismatch
-table and the gm/ID table generator (`doc/gmid/`, generated); `tests/` pytest cases, the
+table, the gm/ID table generator (`doc/gmid/`, generated) and the generator of
+`spice/seq_cells.spice` (`tools/seq_cells.py`); `tests/` pytest cases, the
 sequencer's Icarus bench and the planted faults (`tests/faults/`); `signoff/` the sign-off
 configurations (alder_drive: every row, with the core extracted; core: the drawn core's
 DRC, LVS and its own row; headroom: the stacked devices' margins on the schematic), the
@@ -47,11 +51,40 @@ crossings and mismatch records and the layout picture.
 
 ## Tools the project needs
 
-ngspice (with XSPICE d_cosim), Icarus Verilog, yosys, Magic, netgen and KLayout (the
-sign-off's DRC and LVS of the drawn core), Python 3 with numpy, pytest and gdstk, the
+ngspice (with XSPICE d_cosim), Icarus Verilog, yosys (with read_slang), Magic, netgen and
+KLayout (the sign-off's DRC and LVS of the drawn core), OpenROAD and the OpenROAD flow
+scripts (`$FLOW_HOME`, platform sky130hd: the sequencer's flow), Python 3 with numpy, pytest and gdstk, the
 SKY130 kit under `$PDK_ROOT`, and the machine's sign-off command `signoff`. `signoff run`'s
 last line is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means all that
 failed is listed in `signoff/pending`; SIGNOFF FAIL means something failed that is not.
+
+## The sequencer's flow
+
+    make flow              # python3 flow/run_flow.py; the signoff bench "flow"
+    make seq-cells-spice   # spice/seq_cells.spice from the netlist of the last make flow
+
+`flow/run_flow.py` takes `rtl/alder_seq.sv` through the stock OpenROAD flow scripts
+(`$FLOW_HOME/Makefile`, platform sky130hd, `flow/config.mk`: CORNERS = slow fast with the
+kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, HOLD_SLACK_MARGIN 0.1 ns, a 50 x 50 um die,
+one thread) from scratch into build/flow, with the constraints `flow/alder_seq.sdc`:
+100 ns clock on clk, 5% derate (late 1.05, early 0.95), setup uncertainty 0.5 ns and hold
+0.05 ns; TEST, EN and RDY are asynchronous and synchronised in the RTL (two flops for TEST,
+the reset released through two flops), so their paths are false, with an input delay of 0
+and 1 ns edges for sizing; the outputs must be valid 50 ns after the clock edge. It then
+runs OpenSTA (in OpenROAD) on the routed 6_final.odb with the flow's extracted 6_final.spef
+at the slow and at the fast corner, and prints `violations` (the detailed router's DRC
+count from 5_2_route.log with 5_route_drc.rpt, plus check_antennas on the routed design)
+and `slack_ns` (the worst setup or hold slack of both corners). It fails when a step or
+report is missing, and when `spice/seq_cells.spice` no longer lists the routed netlist's
+cell types and counts. About 75 s on one thread.
+
+`python3 flow/run_flow.py` (and `signoff sim signoff/alder_drive.toml flow`), 2026-12-22:
+violations = 0, slack_ns = 0.1624 (hold at the fast corner; setup 46.93 ns slow, 48.62 ns
+fast; hold 0.64 ns slow). The routed block holds 205 instances: 15 dfrtp_1, 41 logic
+cells, 2 hold buffers, 8 port buffers, 4 clock-tree cells, a tie cell, 16 taps and 125
+fill cells (844 MOS). With them in `benches/ipd.sp`, held in reset from the driver's own
+gated clock, ENI and RDY, ipd at ff_cold, 125 C is 7.205 uA against 7.089 uA without them
+(`signoff sim signoff/alder_drive.toml ipd --corner ff_cold`): the sequencer adds 0.117 uA.
 
 ## The two commands
 
@@ -95,7 +128,8 @@ KLayout DRC errors, LVS match, its planted layout fault caught).
 | headroom (project row, schematic) | >= 50 mV | 139.0 | 104.6 | 165.3 | 151.6 | met |
 | core_a1 (core alone, extracted) | >= 6 V/V | 8.74 | 6.78 | 8.89 | 10.26 | met |
 | ipd (stretch, ff_cold at 125 C) | <= 1 uA | - | - | 7.09 | - | missed (stretch) |
-| model, seq, flow rows | | | | | | not built (pending) |
+| model, seq rows | | | | | | not built (pending) |
+| flow rows (not in this run) | | | | | | see "The sequencer's flow" |
 
 Loop figures printed by the loops bench (same run):
 
@@ -127,8 +161,8 @@ self-test's gain error reaches 2.80% (4 of 20 samples over 2%) and its shorted o
 row reads one draw of it. All three were run on 2026-12-22 on the circuit of these
 results.
 
-Not met and listed in signoff/pending: the model, the sequencer's signoff bench and flow,
-the datasheet, the model-moving circuit fault and the logic fault (not built yet); the
-sequencer's share of ipd; ipd (stretch); the plan's (Rs + Rin) C_sum budget of 3..4 ns
+Not met and listed in signoff/pending: the model, the sequencer's signoff bench, the
+datasheet, the model-moving circuit fault and the logic fault (not built yet); ipd
+(stretch, 7.21 uA with the sequencer's cells); the plan's (Rs + Rin) C_sum budget of 3..4 ns
 (four recorded attempts); the self-test under mismatch (the offset that the drawn pair
 sets).
