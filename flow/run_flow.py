@@ -72,18 +72,38 @@ def run(cmd, log, **kw):
         fail(f"{' '.join(map(str, cmd[:3]))} ... exited {r.returncode}; see {log}")
 
 
-def router_drc():
-    log = (LOGS / "5_2_route.log").read_text()
+def router_drc(log, rpt):
+    """The detailed router's last DRC count; rpt is 5_route_drc.rpt's text (None: missing)."""
     counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", log)
     if not counts:
-        fail("no DRT-0199 violation count in 5_2_route.log")
-    rpt = REPORTS / "5_route_drc.rpt"
-    if not rpt.exists():
-        fail(f"missing {rpt}")
+        raise ValueError("no DRT-0199 violation count in 5_2_route.log")
+    if rpt is None:
+        raise ValueError("missing 5_route_drc.rpt")
     n = int(counts[-1])
-    if n == 0 and rpt.read_text().strip():
-        fail("5_route_drc.rpt lists violations while the router counted 0")
+    if n == 0 and rpt.strip():
+        raise ValueError("5_route_drc.rpt lists violations while the router counted 0")
     return n
+
+
+def sta_figures(sta):
+    """(worst slack over both corners, antenna violations) from the OpenSTA session's log."""
+    if re.search(r"^(Error|\[ERROR)", sta, re.M):
+        raise ValueError("OpenROAD reported an error")
+    slacks = []
+    for corner in CORNER_LIBS:
+        m = re.search(rf"^alder_slack {corner} setup (\S+) hold (\S+)$", sta, re.M)
+        if not m:
+            raise ValueError(f"no slack of corner {corner}")
+        for v in m.groups():
+            x = float(v)  # a path-less design gives 1e30: not a figure
+            if not abs(x) < 1e3:
+                raise ValueError(f"corner {corner}: slack {v} is not a timed path's")
+            slacks.append(x)
+    nets = re.search(r"^alder_antenna_nets (\d+)$", sta, re.M)
+    pins = re.findall(r"\[INFO ANT-0001\] Found (\d+) pin violations", sta)
+    if not nets or not pins:
+        raise ValueError("no antenna count")
+    return min(slacks), int(nets.group(1)) + int(pins[-1])
 
 
 def main():
@@ -113,28 +133,16 @@ def main():
     print("run_flow: OpenSTA, slow and fast, extracted parasitics ...", file=sys.stderr)
     sta_log = WORK / "final_sta.log"
     run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", tcl], sta_log, env=env)
-    sta = sta_log.read_text()
-    if re.search(r"^(Error|\[ERROR)", sta, re.M):
-        fail(f"OpenROAD reported an error; see {sta_log}")
-
-    slacks = []
-    for corner in CORNER_LIBS:
-        m = re.search(rf"^alder_slack {corner} setup (\S+) hold (\S+)$", sta, re.M)
-        if not m:
-            fail(f"no slack of corner {corner} in {sta_log}")
-        for v in m.groups():
-            x = float(v)  # a path-less design gives 1e30: not a figure
-            if not abs(x) < 1e3:
-                fail(f"corner {corner}: slack {v} is not a timed path's")
-            slacks.append(x)
-    m = re.search(r"^alder_antenna_nets (\d+)$", sta, re.M)
-    pins = re.findall(r"\[INFO ANT-0001\] Found (\d+) pin violations", sta)
-    if not m or not pins:
-        fail(f"no antenna count in {sta_log}")
-    violations = router_drc() + int(m.group(1)) + int(pins[-1])
+    rpt = REPORTS / "5_route_drc.rpt"
+    try:
+        slack, antennas = sta_figures(sta_log.read_text())
+        violations = antennas + router_drc((LOGS / "5_2_route.log").read_text(),
+                                           rpt.read_text() if rpt.exists() else None)
+    except (OSError, ValueError) as e:
+        fail(f"{e} (see {sta_log} and {LOGS})")
 
     print(f"violations = {violations}")
-    print(f"slack_ns = {min(slacks):.4f}")
+    print(f"slack_ns = {slack:.4f}")
     sys.stdout.flush()
 
     if not PG_NETLIST.exists():

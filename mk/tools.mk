@@ -1,6 +1,7 @@
 # Measurement tools and the gm/ID tables (included by the top Makefile).
 #   make gmid        regenerate doc/gmid/ (tables, plot, README) in ngspice, tt, 27 C
-#   make test-tools  pytest cases of the measurement tools (tools/settle.py, fft.py, mismatch_table.py)
+#   make test-tools  pytest cases of the measurement tools (tools/settle.py, fft.py, mismatch_table.py,
+#                    seq_cells.py) and of flow/run_flow.py's reading of its reports
 
 PYTHON ?= python3
 
