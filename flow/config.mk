@@ -16,8 +16,9 @@ export SDC_FILE = $(FLOW_SRC)alder_seq.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-# Hold repaired to 0.1 ns over the SDC's 5% derate: the flow's last slack lands within a
-# few tens of ps of the final OpenSTA run on the extracted parasitics.
+# Hold repaired to 0.1 ns over the SDC's 5% derate (early 0.95): two hold buffers, on
+# the reset synchroniser's output. The flow's finish report then gave a hold slack of
+# 0.161 ns, the final OpenSTA run 0.162 ns (python3 flow/run_flow.py, 2026-12-22).
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
