@@ -22,9 +22,10 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
-# About 40 cells (make seq-cells) of 5..26 um2, with taps every 14 um and the flow's
-# buffers and hold cells: a 40 x 40 um core at 10..20% use, in a 50 x 50 um die that
-# leaves room for the 10 pins and one met4/met5 strap of the stock grid (27 um pitch).
+# 55 cells by make seq-cells (49 after the flow's own synthesis: 15 flops, 34 gates), with
+# port and hold buffers, clock tree and taps 793 um2: 53% of a 39 x 38 um core (the flow's
+# 6_report, 2026-12-22), in a 50 x 50 um die with room for the 10 pins and one met4/met5
+# strap of the stock grid (27 um pitch).
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5.52 5.44 44.62 43.52
 export PLACE_DENSITY = 0.35

@@ -80,7 +80,7 @@ cell types and counts. About 75 s on one thread.
 
 `python3 flow/run_flow.py` (and `signoff sim signoff/alder_drive.toml flow`), 2026-12-22:
 violations = 0, slack_ns = 0.1624 (hold at the fast corner; setup 46.93 ns slow, 48.62 ns
-fast; hold 0.64 ns slow). The routed block holds 205 instances: 15 dfrtp_1, 41 logic
+fast; hold 0.64 ns slow). The routed block holds 205 instances: 15 dfrtp_1, 34 logic
 cells, 2 hold buffers, 8 port buffers, 4 clock-tree cells, a tie cell, 16 taps and 125
 fill cells (844 MOS). With them in `benches/ipd.sp`, held in reset from the driver's own
 gated clock, ENI and RDY, ipd at ff_cold, 125 C is 7.205 uA against 7.089 uA without them
