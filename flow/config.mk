@@ -16,19 +16,22 @@ export SDC_FILE = $(FLOW_SRC)alder_seq.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-# Hold repaired to 0.1 ns over the SDC's 5% derate (early 0.95): two hold buffers, on
-# the reset synchroniser's output. The flow's finish report then gave a hold slack of
-# 0.161 ns, the final OpenSTA run 0.162 ns (python3 flow/run_flow.py, 2026-12-22).
-export HOLD_SLACK_MARGIN = 0.1
+# Hold repaired to 0.2 ns over the SDC's 5% derate (early 0.95): three hold buffers, after
+# both reset synchroniser flops and the TEST synchroniser's first. The one extraction
+# (OpenRCX, one RC model) is read at both corners: the fast corner's lower wire RC is not
+# in it, which the margin is kept for. With 0.1 ns the
+# routed hold slack was 0.087 ns; with 0.2 ns the flow's finish report gave 0.197 ns and
+# the final OpenSTA run 0.201 ns (python3 flow/run_flow.py, 2026-12-22).
+export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0
 
 # 55 cells by make seq-cells (49 after the flow's own synthesis: 15 flops, 34 gates), with
-# port and hold buffers, clock tree and taps 793 um2: 53% of a 39 x 38 um core (the flow's
+# port and hold buffers, clock tree and taps 807 um2: 54% of a 39 x 38 um core (the flow's
 # 6_report, 2026-12-22), in a 50 x 50 um die with room for the 10 pins and one met4/met5
-# strap of the stock grid (27 um pitch).
+# strap of the stock grid (27 um pitch). Placement density: the platform's 0.60 (0.35 was
+# below the cells' own 0.52, which the placer then took with warning GPL-0302).
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5.52 5.44 44.62 43.52
-export PLACE_DENSITY = 0.35
 
 # One or two threads: the machine is shared.
 export NUM_CORES ?= 1

@@ -65,7 +65,7 @@ failed is listed in `signoff/pending`; SIGNOFF FAIL means something failed that 
 
 `flow/run_flow.py` takes `rtl/alder_seq.sv` through the stock OpenROAD flow scripts
 (`$FLOW_HOME/Makefile`, platform sky130hd, `flow/config.mk`: CORNERS = slow fast with the
-kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, HOLD_SLACK_MARGIN 0.1 ns, a 50 x 50 um die,
+kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, HOLD_SLACK_MARGIN 0.2 ns, a 50 x 50 um die,
 one thread) from scratch into build/flow, with the constraints `flow/alder_seq.sdc`:
 100 ns clock on clk, 5% derate (late 1.05, early 0.95), setup uncertainty 0.5 ns and hold
 0.05 ns; TEST, EN and RDY are asynchronous and synchronised in the RTL (two flops for TEST,
@@ -79,11 +79,11 @@ report is missing, and when `spice/seq_cells.spice` no longer lists the routed n
 cell types and counts. About 75 s on one thread.
 
 `python3 flow/run_flow.py` (and `signoff sim signoff/alder_drive.toml flow`), 2026-12-22:
-violations = 0, slack_ns = 0.1624 (hold at the fast corner; setup 46.93 ns slow, 48.62 ns
-fast; hold 0.64 ns slow). The routed block holds 205 instances: 15 dfrtp_1, 34 logic
-cells, 2 hold buffers, 8 port buffers, 4 clock-tree cells, a tie cell, 16 taps and 125
-fill cells (844 MOS). With them in `benches/ipd.sp`, held in reset from the driver's own
-gated clock, ENI and RDY, ipd at ff_cold, 125 C is 7.205 uA against 7.089 uA without them
+violations = 0, slack_ns = 0.2007 (hold at the fast corner; setup 46.95 ns slow, 48.62 ns
+fast; hold 0.74 ns slow). The routed block holds 202 instances: 15 dfrtp_1, 34 logic
+cells, 3 hold buffers, 8 port buffers, 4 clock-tree cells, a tie cell, 16 taps and 121
+fill cells (856 MOS). With them in `benches/ipd.sp`, held in reset from the driver's own
+gated clock, ENI and RDY, ipd at ff_cold, 125 C is 7.206 uA against 7.089 uA without them
 (`signoff sim signoff/alder_drive.toml ipd --corner ff_cold`): the sequencer adds 0.117 uA.
 
 ## The two commands
