@@ -180,3 +180,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    ends after printing failures and unknown_outputs; benches/seq.sh fails only when the
    bench cannot run (missing tool, build error, crash, time-out, a figure not printed);
    `make seq-test` adds --gate to fail on a count other than 0.
+31. **The sequencer's first flow run added 25 hold buffers** (flow/, 2026-12-22; 26 hold
+   endpoints at the clock-tree step). Cause: the SDC's 0.5 ns clock uncertainty applied
+   to hold too, where launch and capture are the same edge and jitter drops out. Fix:
+   setup uncertainty 0.5 ns, hold 0.05 ns; two hold buffers are left.
+32. **Placement density below the cells' own** (flow/config.mk). A density of 0.35 against
+   the cells' 0.52: the placer overrode it (GPL-0302). Cause: set without working it out
+   from the cell area. Fix: the platform's 0.60.
+33. **Hold slack 0.087 ns after routing** (density 0.60, HOLD_SLACK_MARGIN 0.1). Cause: the
+   flow's single extraction is read at both corners, so the fast corner's lower wire RC
+   is not modelled and the flow's margin is all that covers it. Fix: HOLD_SLACK_MARGIN
+   0.2 ns, routed hold slack 0.201 ns at the fast corner.
