@@ -7,6 +7,8 @@
 #   make layout   the drawn core, build/layout/core.gds (mk/layout.mk)
 #   make crossings  each block's shortest bench at the crossings of the specification's
 #                   ranges (sweeps/crossings.toml), outside CI; recorded in doc/crossings.md
+#   make model-records  the model and hd3 benches at the four corners, then doc/model_records.md
+#                   (SNR, SNDR, average current; mk/model.mk), outside CI
 #   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
 #                   samples (sweeps/mismatch.toml), outside CI; writes doc/mismatch.md
 
@@ -19,6 +21,7 @@ all: rtl
 include mk/rtl.mk
 include mk/tools.mk
 include mk/layout.mk
+include mk/model.mk
 
 run: rtl layout
 	signoff sim signoff/alder_drive.toml main --corner tt
