@@ -45,6 +45,16 @@ locked limits' copy and `signoff/pending`; `sweeps/` the crossings and the misma
 outside CI; `doc/` failure notes, the design review table (`doc/design_review.rst`), the
 crossings and mismatch records and the layout picture.
 
+The model (`model/alder_model.py`, numpy) gives gain from the loop gain, 0.1% settling from
+the closed loop of the measured crossover and phase margin with the feedback network's
+doublet and Rf Cf, plus slew, offset, noise (an estimate from .noise), SNR into the SAR and
+the duty-cycled average current; its command bench `model/bench.py` (bench "model") runs
+the loops, settle, idd and ipd decks, benches/model_op.sp and benches/model_seq.sp (the
+sequencer's kit cells, spice/seq_cells.spice) at each corner and prints agree_pct against
+the transistors' settling. `make model-tt` runs it at typical; `make model-records` writes
+doc/model_records.md (SNR and SNDR over the input range, average current against the
+conversion rate, four corners; mk/model.mk), outside CI.
+
 ## Tools the project needs
 
 ngspice (with XSPICE d_cosim), Icarus Verilog, yosys, Magic, netgen and KLayout (the
@@ -95,7 +105,8 @@ KLayout DRC errors, LVS match, its planted layout fault caught).
 | headroom (project row, schematic) | >= 50 mV | 139.0 | 104.6 | 165.3 | 151.6 | met |
 | core_a1 (core alone, extracted) | >= 6 V/V | 8.74 | 6.78 | 8.89 | 10.26 | met |
 | ipd (stretch, ff_cold at 125 C) | <= 1 uA | - | - | 7.09 | - | missed (stretch) |
-| model, seq, flow rows | | | | | | not built (pending) |
+| model_settle (model against transistors) | <= 15 % | 9.24 | 6.74 | 0.60 | 8.12 | met (one bench a corner, below) |
+| seq, flow rows | | | | | | not built (pending) |
 
 Loop figures printed by the loops bench (same run):
 
@@ -117,6 +128,13 @@ corners, a figure of the bench's SAR switch, not of the driver). The drawn core 
 (signoff's core.area_um2; 77.9 x 78.6 um), against the plan's 0.02 mm2; the layout picture
 is doc/core_layout.png.
 
+The model_settle row is from `signoff sim signoff/alder_drive.toml model --corner C`, one
+corner at a time (2026-12-22), not from `make signoff`: the model's 0.1% settling 41.8 /
+72.4 / 28.7 / 61.1 ns against the transistors' 46.1 / 77.6 / 28.9 / 66.6 ns (tt, ss_hot,
+ff_cold, ss_cold), no slewing at any corner; SNR into the SAR at 1.2 Vpp 58.7 / 58.6 /
+58.9 / 59.3 dB (output noise 349 / 361 / 341 / 306 uV rms over 1 kHz..1 GHz, an estimate
+from .noise); average current at 100 kS/s 84 / 73 / 100 / 79 uA.
+
 Outside CI: `make crossings` passes every row at five crossings of the specification's
 ranges (doc/crossings.md; HD3 -73.2 dBc at ff, 1.62 V, 125 C, the worst; pm_cm 64.0 deg,
 pm_dm 66.1 deg and headroom 91.4 mV at the least); `make mismatch` records selftest,
@@ -127,8 +145,8 @@ self-test's gain error reaches 2.80% (4 of 20 samples over 2%) and its shorted o
 row reads one draw of it. All three were run on 2026-12-22 on the circuit of these
 results.
 
-Not met and listed in signoff/pending: the model, the sequencer's signoff bench and flow,
-the datasheet, the model-moving circuit fault and the logic fault (not built yet); the
+Not met and listed in signoff/pending: the sequencer's signoff bench and flow, the
+datasheet and the logic fault (not built yet); the
 sequencer's share of ipd; ipd (stretch); the plan's (Rs + Rin) C_sum budget of 3..4 ns
 (four recorded attempts); the self-test under mismatch (the offset that the drawn pair
 sets).
