@@ -149,7 +149,7 @@ def with_pole(num, den, tau):
 
 class Step:
     """Step response y(t) of num/den, normalised to its final value, by residues:
-        e(t) = 1 - y(t) = -sum_k r_k exp(p_k t),   r_k = num(p_k) / (den'(p_k) p_k)
+        e(t) = 1 - y(t) = -sum_k r_k exp(p_k t),   r_k = num(p_k) / (den'(p_k) p_k H(0))
     (poles simple and in the left half plane), and its slope y'(t) = sum r_k p_k exp(p_k t).
     Proper transfers only (deg num < deg den), so y(0) = 0."""
 
@@ -251,8 +251,14 @@ def slew_rate(i_pair, cc, i_sink, c_load):
 
 
 def settle(fc, pm_deg, tau_f, tau_in, g0, step, slew, tol=TOL):
-    """The model's 0.1% settling of a differential output step: the closed loop above, then
-    slew. Returns a dict of the figures it used."""
+    """The model's 0.1% settling of a differential output step: the exact step response of
+    the closed loop above (its three poles by residues), then slew. Every pole enters with
+    its own weight: Rf Cf weighs little where it is under a fifth of the loop's time constant
+    (1/(slowest real part), tau_slow; the design review, R18) and much where it is not, so no
+    threshold is applied. A single pole at the slowest real part alone (with Rf Cf cascaded),
+    on the loops and settle figures of the sign-off run of 2026-12-22, missed the transistors
+    by +28% at ff_cold and -18% at ss_cold, where tau_in and tau_f differ: the network's
+    doublet sits at the crossover and moves the loop's poles. Returns a dict of the figures."""
     num, den, poles = closed_loop(fc, pm_deg, tau_f, tau_in, g0)
     t, t_slew = settle_slew(num, den, step, slew, tol)
     return {"t_settle": t, "t_slew": t_slew, "t_linear": settle_linear(num, den, tol),
