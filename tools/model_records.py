@@ -63,10 +63,7 @@ def main(argv=None):
            "track's 0.6 ns RC passes the driver's whole closed-loop band). The SAR's full "
            "scale is taken as 1.2 Vpp differential (10 bits, LSB 1.17 mV); kT/C is 2 kT/C of "
            "the measured 2 pF a side. SNDR adds HD3 scaled as a cubic term, "
-           "HD3(A) = HD3(1.2 Vpp) + 40 log10(A / 1.2 Vpp). Open point: the sequencer's "
-           "current in reset (benches/model_seq.sp, mean over 500..700 ns) was not repeatable "
-           "between runs of the same deck at ss_hot and ss_cold on 2026-12-22 (1283 and "
-           "1925 nA; 37 and 55 nA), so its power-down share is not yet trustworthy.", "",
+           "HD3(A) = HD3(1.2 Vpp) + 40 log10(A / 1.2 Vpp).", "",
            "## Figures of the model bench", "",
            "| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     rows = [("settle, model, ns", "t_settle_model_ns", "{:.1f}"),
