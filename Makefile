@@ -15,6 +15,8 @@
 #                   from the last `make signoff`; RESULTS_RUN names that run
 #   make area       doc/area.md, the analog blocks' area estimate (tools/area.py) from the
 #                   schematics and the drawn core's area in the last `make signoff`
+#   make model-records  the model and hd3 benches at the four corners, then doc/model_records.md
+#                   (SNR, SNDR, average current; mk/model.mk), outside CI
 #   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
 #                   samples (sweeps/mismatch.toml), outside CI; writes doc/mismatch.md
 
@@ -28,6 +30,7 @@ include mk/rtl.mk
 include mk/tools.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 
 run: rtl layout
 	signoff sim signoff/alder_drive.toml main --corner tt
