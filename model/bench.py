@@ -13,8 +13,10 @@ thread each (signoff's start-up file), two at a time:
     settle    benches/settle.sp as it is, measured by tools/settle.py: the transistors
     op        benches/model_op.sp: the slew currents, CC, the SAR capacitor, offset, noise
     idd, ipd  benches/idd.sp and benches/ipd.sp as they are: enabled and power-down current
+              (ipd holds the routed sequencer's kit cells in reset, so its share is in it;
+              the kit cells that the netlist lacks are added from the kit's SPICE)
     seq       benches/model_seq.sp: the sequencer's kit cells (spice/seq_cells.spice),
-              enabled and in reset
+              enabled (its share of the enabled current) and in reset (printed alone)
 Exits non-zero, printing no model figure, when a simulation fails, a figure is missing or
 unparsed, or ngspice fell back to a transient operating point.
 """
@@ -84,13 +86,16 @@ def inline(path, seen=()):
     return "\n".join(out).replace("$ROOT", str(ROOT))
 
 
-def deck_text(deck, header, netlist, params=(), netlist_too=True):
-    """A deck for ngspice: title, header, netlist, parameters, then the deck's body."""
+def deck_text(deck, header, netlist, params=(), netlist_too=True, kit=None):
+    """A deck for ngspice: title, header, netlist (and kit cells), parameters, then the
+    deck's body."""
     body = inline(ROOT / deck).split("\n", 1)
     title, rest = body[0], body[1] if len(body) > 1 else ""
     lines = [title, f".include {header}"]
     if netlist_too:
         lines.append(f".include {netlist}")
+    if kit is not None:
+        lines.append(f".include {kit}")
     lines += [f".param {k}={v}" for k, v in params]
     return "\n".join(lines) + "\n" + rest + "\n"
 
@@ -153,9 +158,10 @@ def read_netlist(netlist):
     return ccs[0], wl
 
 
-def kit_subset(netlist, out):
+def kit_subset(netlist, out, defined=""):
     """The kit's standard cells (sky130_fd_sc_hd, and the sky130_ef_sc_hd decap and fill
-    cells) that NETLIST instantiates, written to OUT: ngspice reads only those."""
+    cells) that NETLIST instantiates, written to OUT: ngspice reads only those. Cells that
+    the text DEFINED already holds as subcircuits are left out."""
     kitdir = Path(env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice"
     used = set(re.findall(r"(sky130_[fe][df]_sc_hd__\w+)\s*$", Path(netlist).read_text(), re.M))
     blocks = {}
@@ -165,7 +171,8 @@ def kit_subset(netlist, out):
     missing = sorted(used - set(blocks))
     if not used or missing:
         raise BenchError(f"{netlist}: kit cells not in {kitdir}: {missing or 'none used'}")
-    out.write_text("\n".join(blocks[c] for c in sorted(used)) + "\n")
+    have = set(re.findall(r"^\.subckt\s+(\S+)", defined, re.M | re.I))
+    out.write_text("\n".join(blocks[c] for c in sorted(used - have)) + "\n")
     return out
 
 
@@ -185,6 +192,9 @@ def main():
     if not seq_cells.is_file():
         raise BenchError("spice/seq_cells.spice is missing (the sequencer's kit cells)")
     kit_cells = kit_subset(seq_cells, rundir / "kit_cells.spice")
+    # the ipd deck holds the sequencer's cells too (XSEQC): the kit cells that the
+    # sign-off's netlist does not carry already
+    kit_more = kit_subset(seq_cells, rundir / "kit_cells_ipd.spice", Path(netlist).read_text())
     (wcc, lcc), wl_pair = read_netlist(netlist)
     wcs, lcs = read_sar_cap()
     decks = {
@@ -193,7 +203,7 @@ def main():
         "op": deck_text("benches/model_op.sp", header, netlist,
                         [("wcc", wcc), ("lcc", lcc), ("wcs", wcs), ("lcs", lcs)]),
         "idd": deck_text("benches/idd.sp", header, netlist),
-        "ipd": deck_text("benches/ipd.sp", header, netlist),
+        "ipd": deck_text("benches/ipd.sp", header, netlist, kit=kit_more),
         "seq": deck_text("benches/model_seq.sp", header, netlist, netlist_too=False)
                .replace("$KIT_CELLS", str(kit_cells)),
     }
@@ -245,8 +255,9 @@ def main():
     snr = m.snr_db(SIGNAL_PP, n_q + n_ktc + vn_out2)
     # average current: on from EN to the end of the track, the sequencer's share added
     t_on = T_WAKE + T_TRACK
+    # (the ipd deck already holds the sequencer's cells in reset: its share is in ipd)
     i_on = idd + sq["iseq_on_a"]
-    i_off = ipd + sq["iseq_off_a"]
+    i_off = ipd
 
     figures = [
         ("t_settle_model_ns", st["t_settle"] * 1e9),

@@ -191,3 +191,30 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    flow's single extraction is read at both corners, so the fast corner's lower wire RC
    is not modelled and the flow's margin is all that covers it. Fix: HOLD_SLACK_MARGIN
    0.2 ns, routed hold slack 0.201 ns at the fast corner.
+34. **The model's settling as one pole at the slowest real part, with Rf Cf cascaded, missed
+   the transistors** by +28% at ff_cold and -18% at ss_cold (a calculation on the loops and
+   settle figures of `make signoff`, 2026-12-22). Cause: (Rs + Rin) C_sum and Rf Cf differ
+   (the plan's C_sum budget is missed, entry 25), so the feedback network's doublet sits
+   near the crossover: the measured PM holds it, and it moves the closed-loop poles. Fix:
+   the model takes the doublet out of the measured fc and PM, closes the loop exactly (a
+   cubic: the amplifier's two poles and the network's pole) and takes the step response
+   from its poles and residues; the slowest real part is printed beside it
+   (tau_slow_model_ns). agree_pct 9.2 / 6.7 / 0.6 / 8.1% at tt / ss_hot / ff_cold / ss_cold.
+35. **Slew then linear came out shorter than linear alone** (27.8 against 30.1 ns in a
+   scratch case at ff_cold). Cause: a response of more than one pole starts with zero
+   slope, so a ramp at the slew rate from t = 0 runs ahead of it. Fix: slewing only delays;
+   the model's time is never less than the linear one.
+36. **`meas` is refused after a noise analysis** ("measure limited to tran, dc, sp, or
+   ac"), and a one-point `.noise` gives scalars. Fix: separate one-point noise runs for
+   the spot densities in benches/model_op.sp.
+37. **The model's operating-point deck named `xbias.*` nodesets under the bias wrapper**,
+   which ngspice ignored ("Please check line .nodeset"). Fix: it instantiates bias_core, as
+   the loops deck does.
+38. **The model's sequencer deck took 3.5 minutes.** Cause: a 0.2 ns print step over 3 us.
+   Fix: a 1 ns step over 700 ns, the current averaged over two clock periods: 26 s.
+39. **The model bench failed in the whole sign-off run once the ipd deck held the routed
+   sequencer's cells** ("unknown subckt ... sky130_fd_sc_hd__fill_8", `make signoff`,
+   2026-12-22), and it counted the sequencer's reset current twice. Cause: a command
+   bench's netlist carries only the kit cells of its cell list. Fix: the model bench adds
+   the kit cells that the netlist lacks to the ipd deck, and takes the power-down current
+   from ipd alone.
