@@ -21,7 +21,7 @@ VOP outp 0 0.9
 VON outn 0 0.9
 VDP dlp 0 0.9
 VDN dln 0 0.9
-XDUT vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas core
+XDUT vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas 0 core
 XLP dlp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=7.25 pd=60 ps=60
 XLN dln xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=7.25 pd=60 ps=60
 .control

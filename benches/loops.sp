@@ -39,7 +39,7 @@ XBIAS vdd 0 sp sn vocm vcas ibo ibc ipc rdy eni enb bsd bsg bias_core
 * an unpowered instance of the bias cell: signoff includes a cell's file (and bias_core
 * with it) only for cells the deck instantiates by name
 XBDUM 0 0 bd1 bd2 0 bd4 bd5 bd6 bd7 bd8 0 0 bias
-XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas core
+XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas enb core
 XOUT vdd 0 xp xn outp outn ibo eni enb outstage
 XCM vdd 0 outp outn vocm cmix ibc ipc rdy eni enb cmfb
 XFB vdd 0 inp inn rip rin vgpx vgnx outp outn fbnet

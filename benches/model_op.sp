@@ -37,7 +37,7 @@ XENB vdd 0 en eni enb enbuf
 XBIAS vdd 0 spb snb vocm vcas ibo ibc ipc rdy eni enb bsd bsd bias_core
 VMSP spb sp 0
 VMSN snb sn 0
-XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas core
+XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas enb core
 XOUT vddo 0 xp xn outp outn ibo eni enb outstage
 XCM vdd 0 outp outn vocm cmib ibc ipc rdy eni enb cmfb
 VMCI cmib cmi 0

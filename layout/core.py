@@ -388,11 +388,12 @@ def build():
         vwire("met4", xz, y_cc + CC_L - 1.0, yz + 0.25, 0.8)
 
     # -- starter (right column, above RZ): XST1 XST2 XSD1 XSD2 (nfet_01v8) and XSTP
-    # below band (from the row down): VSSG, OUTP, OUTN, STB, XP, XN; XP, XN are the
-    # cascode band's own tracks, continued to the right.
-    t_st = band(["STB", "OUTN", "OUTP", "VSSG"], tc_hi["XN"] + 0.8)
+    # below band (from the row down): ENB, OUTP, OUTN, STB, XP, XN; XP, XN are the
+    # cascode band's own tracks, continued to the right. ENB is XSTP's gate (a port: high
+    # in power-down, so the starter draws nothing there).
+    t_st = band(["STB", "OUTN", "OUTP", "ENB"], tc_hi["XN"] + 0.8)
     t_st["XP"], t_st["XN"] = tc_hi["XP"], tc_hi["XN"]
-    y_st = t_st["VSSG"] + 0.15 + BAR + 0.9
+    y_st = t_st["ENB"] + 0.15 + BAR + 0.9
     # mirrored rows: gate and drain below, source above
     sx0 = XR + 1.0
     st = {}
@@ -412,7 +413,7 @@ def build():
     tap_rect(XR + 0.5, t_up["VSS"] - 0.3, st["XSD2"]["x1"] + 0.5, t_up["VSS"] + 0.3)
     conn = {"XST1": ("STB", "OUTP", "VSS"), "XST2": ("STB", "OUTN", "VSS"),
             "XSD1": ("XP", "STB", "VSS"), "XSD2": ("XN", "STB", "VSS"),
-            "XSTP": ("STB", "VSSG", "VDD")}
+            "XSTP": ("STB", "ENB", "VDD")}
     for nm, (dn, gn, sn) in conn.items():
         d = st[nm]
         stub(d, 1, t_st[dn], False)
@@ -425,7 +426,8 @@ def build():
     track(t_st["STB"], XR + 0.5, xp1 + 0.3)
     for n in ("OUTP", "OUTN"):
         track(t_st[n], XR + 0.5, c2x + CC_W - 0.2)
-    track(t_st["VSSG"], XR + 0.5, x_ring_r + 0.6)
+    track(t_st["ENB"], XR + 0.5, x_ring_r - 0.4)
+    label("ENB", "met2", x_ring_r - 0.8, t_st["ENB"])
     track(t_up["VSS"], XR + 0.5, x_ring_r + 0.6)
     track(t_up["VDD"], XR + 0.5, xt + 0.2)
     for n in ("XP", "XN"):
@@ -462,9 +464,8 @@ def build():
         rect("met1", xx + 0.04, Y0 + 0.04, xx + RW - 0.04, Y1 + RW - 0.04)
         rect("psdm", xx - 0.125, Y0 - 0.125, xx + RW + 0.125, Y1 + RW + 0.125)
     label("VSS", "met1", X0 + RW / 2, (Y0 + Y1) / 2)
-    # the starter's and the pfet gate's VSS tracks end on the right ring
+    # the starter's VSS track ends on the right ring
     via(X1 + RW / 2, t_up["VSS"], "met1", "met2")
-    via(X1 + RW / 2, t_st["VSSG"], "met1", "met2")
     # dummies: met1 from each to the ring side or the middle strip
     for d in dums + cdum:
         left = d["cx"][0] < xmid

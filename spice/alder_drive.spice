@@ -7,7 +7,7 @@
 .subckt alder_drive VDD VSS INP INN OUTP OUTN VOCM EN TEST CLK VREF12 DONE
 XENB VDD VSS EN ENI ENB enbuf
 XBIAS VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY ENI ENB bias
-XCORE VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS core
+XCORE VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS ENB core
 XOUT VDD VSS XP XN OUTP OUTN IBO ENI ENB outstage
 XCM VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY ENI ENB cmfb
 XFB VDD VSS INP INN RIP RIN VGP VGN OUTP OUTN fbnet

@@ -5,7 +5,7 @@
 * halves whose midpoint CMI takes the common-mode correction current (cmfb's injector).
 * Polarity (the plan, section 1): VGP up -> XP down -> OUTP up.
 * Tails are in bias (SP, SN), cascode gate VCAS from bias.
-.subckt core VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS
+.subckt core VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS ENB
 * Input pair, 2+2 instances a side for cross-quading. Per side W/L = 120/0.5:
 * WL = 60 um2 a side keeps sigma(Vth) at 5.46/sqrt(60) = 0.70 mV (the plan's budget of
 * 1.0 mV for the pair at the amplifier's input, which is 1.47 mV at the driver's input:
@@ -57,8 +57,11 @@ XRZ2B RZN XN VSS sky130_fd_pr__res_high_po_1p41 l=4
 * on the outputs) hold STB low whenever either output is above about 0.5 V; with both
 * outputs low the weak pull-up XSTP (pfet_01v8_lvt 0.42/8, about 1 uA) lets STB rise and
 * XSD1/XSD2 (nfet_01v8 1/4) pull a few uA from XP/XN, turning the output PMOS on. In
-* normal operation (outputs 0.6..1.2 V) STB sits at VSS and the pull-downs are off.
-XSTP STB VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* normal operation (outputs 0.6..1.2 V) STB sits at VSS and the pull-downs are off, while
+* XSTP carries its 1..3 uA into XST1/XST2. XSTP's gate is ENB: in power-down it is off, so
+* the starter draws nothing there (with its gate on VSS it drew 2.9 uA at tt and 5.4 uA at
+* ff, -40 C in power-down, where S_n holds the outputs at the input's 0.9 V).
+XSTP STB ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XST1 STB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XST2 STB OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD1 XP STB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

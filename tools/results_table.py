@@ -51,6 +51,21 @@ PRINTED = [
     ("loops", "tau_in_ns", "(Rs + Rin) C_sum, ns", 1),
     ("loops", "tau_f_ns", "Rf Cf, ns", 1),
     ("main", "pedestal_mv", "SAR switch's own pedestal after the sampling instant, mV", 1),
+    ("model", "t_settle_model_ns", "settling, model, ns", 1),
+    ("model", "t_settle_ns", "settling, transistors (the model bench's own settle run), ns", 1),
+    ("model", "tau_slow_model_ns", "model: 1 / slowest real part of the closed-loop poles, ns", 1),
+    ("model", "slew_v_per_us", "model: differential slew rate, V/us", 1),
+    ("model", "gain_model", "model: gain from the loop gain, G0 / (1 + 1/T)", 1),
+    ("model", "vos_pair_sigma_mv", "model: input offset sigma of the drawn pair (Pelgrom), mV", 1),
+    ("model", "vn_out_uv", "model: output noise, 1 kHz..1 GHz, uV rms (estimate from .noise)", 1),
+    ("model", "vn_in_1mhz_nv_rthz", "model: input noise density at 1 MHz, nV/rtHz (estimate)", 1),
+    ("model", "snr_db", "model: SNR into the SAR at 1.2 Vpp, dB", 1),
+    ("model", "i_on_ua", "model: enabled current with the sequencer's share, uA", 1),
+    ("model", "i_off_ua", "model: power-down current with the sequencer in reset, uA", 1),
+    ("model", "iavg_1000k_ua", "model: average current at 1 MS/s, uA", 1),
+    ("model", "iavg_100k_ua", "model: average current at 100 kS/s, uA", 1),
+    ("model", "iavg_10k_ua", "model: average current at 10 kS/s, uA", 1),
+    ("model", "iavg_1k_ua", "model: average current at 1 kS/s, uA", 1),
 ]
 
 
@@ -142,14 +157,16 @@ def table(build):
 
 
 def printed(build):
-    """Table of PRINTED figures at each corner, from spec/BENCH/CORNER/run.log."""
+    """Table of PRINTED figures at each corner, from spec/BENCH/CORNER/run.log (a command
+    bench's command.log)."""
     pattern = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
     logs = {}
     lines = ["| figure | bench | tt | ss_hot | ff_cold | ss_cold |", "|---|---|---|---|---|---|"]
     for bench, name, label, scale in PRINTED:
         cells = []
         for c in CORNERS:
-            path = os.path.join(build, "alder_drive", "spec", bench, c, "run.log")
+            log = "command.log" if bench == "model" else "run.log"
+            path = os.path.join(build, "alder_drive", "spec", bench, c, log)
             if path not in logs:
                 if not os.path.isfile(path):
                     raise TableError(f"{path}: no such file")
