@@ -218,3 +218,33 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    bench's netlist carries only the kit cells of its cell list. Fix: the model bench adds
    the kit cells that the netlist lacks to the ipd deck, and takes the power-down current
    from ipd alone.
+40. **A DC path in power-down through the core's starter** (the model bench's ipd at each
+   corner's own temperature, 2026-12-22: 2.92 uA at tt 27 C, 5.42 uA at ff_cold -40 C,
+   more than at 125 C; block ammeters in a scratch copy of the ipd deck: the core 2.9 uA
+   at tt, 5.4 uA at ff -40 C, 4.1 uA at ff 125 C). Cause: in power-down the sequencer's
+   reset holds SELN high, so S_n holds both outputs at the input's 0.9 V through Rin and
+   Rf; XST1/XST2 stay on and XSTP, its gate on VSS, conducts into them all the time. Fix:
+   XSTP's gate on ENB (a new core port, drawn on the track that held its VSS gate): ipd at
+   ff, 1.98 V, 125 C 7.21 -> 3.07 uA (`signoff sim signoff/alder_drive.toml ipd --corner
+   ff_cold`), wake at ss_cold 253.7 ns as before. The rest is the two 320/1 lvt output
+   PMOS at VSG = 0 (2.8 uA at ff, 125 C). **Tried and not used**: S_n opened in power-down
+   (its gate from NAND(SELN, ENI), the outputs pulled to VDD): 8.89 uA, the S_n switches
+   leak more into the 0.9 V inputs with the summing nodes near VDD.
+41. **The plan's noise budget is missed: output 349 / 361 / 341 / 306 uV against 300 uV,
+   SNR 58.74 / 58.58 / 58.85 / 59.31 dB against 59 dB** (the model bench, tt / ss_hot /
+   ff_cold / ss_cold, 2026-12-22). Cause: the plan set the budget on "Rin/Rf noise
+   dominates"; by each device's integrated contribution (scratch .noise decks from the model
+   bench's op deck, 1 kHz..1 GHz) the resistors are about 40% of the power and the
+   amplifier 60% (core 32%, output sinks 17%, tails 10% at tt): with Miller compensation the
+   second stage's noise reaches the output over the whole loop band (noise bandwidth 37 MHz,
+   pi/2 the crossover). Cutting Rin or Rf within the plan's range removes at most about
+   12,000 uV2 of the 40,000 uV2 gap at ss_hot. Three attempts: (1) larger Cf, 14 x 14 and
+   16 x 16: 330 / 344 and 314 / 329 uV at tt / ss_hot, not enough, and each lifts the
+   crossover and costs pm_dm at ff_cold; (2) a series resistor RO of 1.2 kohm between each
+   amplifier output and its pin, outside the loop: 290.5 / 307.8 uV, ss_hot misses; (3) RO of
+   one unit, 2.41 kohm: 257 / 277 / 245 / 226 uV, SNR 59.6..60.3 dB, pm_dm 78.9..94.8 deg,
+   but settling 46.1 -> 62.2 ns at tt and 28.9 -> 47.8 ns at ff_cold, and the model, which
+   does not carry the RO C pole nor an amplifier margin over 90 deg, misses the transistors
+   by 18.5% at tt and 37.4% at ff_cold and stops at ss_cold. Not adopted: the
+   specification bounds settling and has no SNR row; the plan's SNR target is missed by
+   0.16..0.42 dB. Listed in signoff/pending (noise_budget).
