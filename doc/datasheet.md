@@ -55,7 +55,31 @@ crossings`, doc/crossings.md).
 
 ## The model: noise, SNR and average current
 
-MODEL_SECTION
+The model (model/alder_model.py, bench "model") takes its parameters from block
+simulations at each corner: the differential loop's crossover, phase margin and DC gain,
+the feedback network's time constants (Rf Cf and (Rs + Rin) C_sum), the pair's tail and
+the output sinks' currents with CC for slew, the noise from ngspice's `.noise`, and the
+enabled and power-down currents with the routed sequencer's kit cells at transistor level.
+Its settling closes the loop exactly from those figures: the amplifier's two poles and the
+feedback network's pole and zero, with slew ahead of the linear tail; the model bench runs
+the transistors' settle deck itself, and the row model_settle holds the two within 15%.
+Its figures are in the second table above (rows "model: ..."), from the same run.
+
+- **Noise** is an estimate: ngspice has no periodic noise analysis and its devices are
+  silent in transient, so the model integrates `.noise` of the tracking driver (differential
+  output, 1 kHz..1 GHz, the band that the sample sees: the track's 0.6 ns RC passes the
+  whole closed-loop band).
+- **SNR into the SAR** is a 1.2 Vpp differential sine against the driver's noise, 10-bit
+  quantisation of a 1.2 Vpp full scale (LSB 1.17 mV, 338 uV rms) and 2kT/C of 2 pF a side.
+  It misses the plan's 59 dB by 0.2..0.4 dB at three corners (see "Known limits").
+- **Average current**: on from EN to the end of the track (1 us wake and 150 ns track,
+  as the main bench runs it), I = duty I_on + (1 - duty) I_off with duty = min(1, rate t_on);
+  at 1 MS/s the driver stays on. I_on holds the sequencer's share clocked at 10 MHz,
+  I_off the sequencer's cells held in reset.
+
+Longer records from the model (SNR and SNDR over the input range, with HD3 from the hd3
+bench scaled as a cubic term; average current from 100 S/s to 1 MS/s at the four corners)
+are in doc/model_records.md (`make model-records`, outside CI).
 
 ## Area
 
@@ -85,7 +109,18 @@ gain tracks the normal gain. Under mismatch the self-test's own figures spread: 
 
 ## Curves
 
-PLOTS_SECTION
+Drawn by tools/plots.py (`make plots`) from the records of the run named in each
+figure's title; the layout picture by layout/png.py (`make layout-png`).
+
+![Settling of a 1.0 V differential step at the four corners](settle_edge.png)
+
+![Output spectrum at 100 kHz, 1.2 Vpp, ss_hot](hd3_spectrum.png)
+
+![Wake from EN at the four corners](wake.png)
+
+![Loop gain and phase of the differential and common-mode loops](loops.png)
+
+![The drawn gain-stage core](core_layout.png)
 
 ## Known limits
 
