@@ -24,11 +24,11 @@ END = "<!-- end of results table -->"
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 CONFIGS = ["alder_drive", "headroom", "core"]
 
-# Where each bench's figure comes from, in the sign-off configurations.
+# Where each bench's figure comes from. In signoff/alder_drive.toml the core is a drawn
+# cell (layout, parasitics "c"): every transistor bench there runs the extracted core with
+# the other cells as schematics; signoff/headroom.toml runs every cell as its schematic.
+DRIVER = "extracted core, other cells schematic"
 SOURCE = {
-    "gain": "extracted core, other cells schematic",
-    "settle": "extracted core, other cells schematic",
-    "hd3": "extracted core, other cells schematic",
     "model": "model, against the transistors (extracted core)",
     "seq": "RTL in Icarus",
     "flow": "routed netlist (OpenROAD), OpenSTA",
@@ -142,7 +142,7 @@ def table(build):
         for rname, row in rows.items():
             vals = values.get(rname, {})
             bench = row["figure"].split(".")[0]
-            source = SOURCE.get(bench, "schematic")
+            source = SOURCE.get(bench, DRIVER)
             cells = []
             for c in CORNERS:
                 if c in vals:
