@@ -10,8 +10,10 @@ own passes. Figures name their runs: "corners" means the whole ``signoff run
 signoff/alder_drive.toml`` (``make signoff``) at tt, ss_hot, ff_cold and ss_cold, schematic
 with estimated wire loads except the core, which runs from its extracted layout;
 "crossings" means ``make crossings`` at five crossings of the specification's ranges
-(doc/crossings.md), every cell as its schematic; both 2026-12-22, on the same circuit. The
-corners' figures are in the README.
+(doc/crossings.md), every cell as its schematic. The corners' figures come from ``make
+signoff`` of 2026-12-23, after the core's starter took its gate from ENB (a change that
+acts in power-down alone); the crossings, the mismatch run and the model records are of
+2026-12-22, before it. The corners' figures are in the README and the datasheet.
 
 Severity: critical (a binding row fails), serious (a row fails at a corner or crossing, or
 a figure is judged wrongly), minor (a budget or a second-order error).
@@ -75,15 +77,27 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - Supply ramp with EN high: the sequencer stays unknown; S_n and taps half on.
      - serious
      - reset = NOT(EN AND RDY), asynchronous assert, synchronous release; SELN decoded.
-     - tests/seq_tb.sv (``make seq-test``, a case where EN never falls); main with EN high
-       through a 10 us ramp, row no_zero_state. The signoff seq bench is not built yet
-       (signoff/pending).
+     - Rows seq_bench and seq_unknown: the bench seq (benches/seq.sh, tests/seq_tb.sv in
+       Icarus, with a case where EN never falls and one where RDY falls mid-sequence):
+       failures 0, unknown_outputs 0 (6224 checks over 3058 clocks); its planted fault
+       (SHORT 63 clocks) gives failures 6 and is caught. main with EN high through a 10 us
+       ramp, row no_zero_state.
    * - R8
      - A 1/wc single pole misses the transistors by over 15% away from PM 60..66 deg.
      - serious
      - The model's pole is the slowest closed-loop real part, from fc and PM measured at
-       the corner, plus slew, plus Rf Cf (R18).
-     - Not built yet: the model (signoff/pending, model_settle).
+       the corner, plus slew, plus Rf Cf (R18). That form alone, with Rf Cf cascaded,
+       missed the transistors by +28% at ff_cold and -18% at ss_cold: (Rs + Rin) C_sum and
+       Rf Cf differ (R18's budget is missed), so the network's doublet sits near the
+       crossover and moves the closed-loop poles. The model takes the doublet out of the
+       measured fc and PM, closes the loop exactly (three poles) and takes the step
+       response from poles and residues, with slew ahead (design failures, 34, 35).
+     - Row model_settle (bench model, which runs the transistors' settle deck itself):
+       9.2 / 6.7 / 0.6 / 8.1% at tt / ss_hot / ff_cold / ss_cold (limit 15%); the
+       highest-PM corner, ss_cold (82.6 deg), is 8.1%. The model reads 4..9% fast at three
+       corners; its two-pole fit of the amplifier leaves out RZ/CC's zero and the cascode
+       pole. Planted fault circuit_cf_half (both Cf at half value) moves Rf Cf and pm_dm
+       (57.4 deg at ff_cold) and is caught by row pm_dm.
    * - R9
      - ss_cold: tails of 100..150 um2 slow the bias start-up past 500 ns.
      - serious
@@ -165,7 +179,8 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        3.0..4.33 ns) still misses at ss_hot and breaks the plan's Rin range and light-load
        budget, so it is not used; settling meets its row with 48% margin or more.
      - loops prints c_sum_pf (0.61 pF tt), tau_in_ns (6.1) and tau_f_ns (5.7) at every
-       corner. Listed in signoff/pending (c_sum_budget).
+       corner; the model carries the network's pole and zero in its closed loop (R8).
+       Listed in signoff/pending (c_sum_budget).
    * - R19
      - A VCAS stack's 5 uA into one tail node: 3 mV between SP and SN.
      - minor
@@ -182,9 +197,12 @@ a figure is judged wrongly), minor (a budget or a second-order error).
    * - Second review, case 2
      - The running clock keeps the sequencer drawing current in power-down, unseen by ipd.
      - serious
-     - CLK AND EN in a kit and2 ahead of the sequencer.
-     - ipd; the sequencer's leakage from its routed netlist is not built yet
-       (signoff/pending, ipd_sequencer).
+     - CLK AND EN in a kit and2 ahead of the sequencer; the routed sequencer's kit cells
+       (spice/seq_cells.spice, generated from the stock OpenROAD flow's netlist) held in
+       reset in the ipd bench.
+     - Stretch row ipd: the sequencer's cells add 0.117 uA at ff, 125 C; ipd 3.07 uA
+       (signoff/pending, ipd_stretch). The model bench clocks the same cells at 10 MHz for
+       the enabled share: 3.0..5.1 uA over the corners.
    * - Own review (this table's last pass)
      - The cmfb error amplifier's tail (nfet_01v8 12/1 under the lvt 2/4 pair) keeps only
        5 mV above Vdsat at ss_hot (71 mV ss_cold, 37 tt): the pair needs most of the 0.9 V
@@ -215,3 +233,40 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - Sense CS 14 x 14 (from 7 x 7): the lag of CS against the error pair's input
        capacitance near the 11 MHz crossover; pm_dm gives 1..2 deg for the added load.
      - Row pm_cm at every corner (CI) and at the five crossings (``make crossings``).
+   * - Own review (power-down, after the model)
+     - ipd rose as the temperature fell (model bench: 2.92 uA at tt 27 C, 5.42 uA at
+       ff_cold -40 C): a DC path, not leakage. In power-down S_n holds both outputs at the
+       input's 0.9 V, so the starter's XST1/XST2 stay on and XSTP (gate on VSS) fed them.
+     - serious
+     - XSTP's gate on ENB, a new core port on its own drawn track (design failures, 40):
+       ipd at ff, 1.98 V, 125 C 7.21 -> 3.07 uA, 13 nA at tt 27 C; wake unchanged. The
+       rest is the 320/1 lvt output PMOS's leakage (stretch row, open).
+     - Stretch row ipd (CI); the model bench's i_off_ua at each corner's own temperature;
+       core.toml's DRC and LVS with the new port.
+   * - Own review (noise, from the model)
+     - The plan's 300 uV and 59 dB are missed: 306..361 uV, 58.58..59.31 dB. The plan
+       assumed Rin/Rf dominate; by device, the amplifier is 60% of the noise power (core
+       32%, output sinks 17%, tails 10% at tt), over a 37 MHz noise bandwidth.
+     - minor
+     - Open: three attempts (design failures, 41); an output series resistor of 2.41 kohm
+       meets the budget but slows settling by 35..65% and takes the model off the
+       transistors. The specification has no SNR row. Listed in signoff/pending
+       (noise_budget).
+     - Model bench: vn_out_uv and snr_db at every corner (CI); doc/model_records.md.
+   * - Own review (the sequencer's cells)
+     - The kit's standard-cell SPICE carries no junction areas (none of its MOS lines has
+       ad/as/pd/ps), against the project's rule; and at ss, 125 C the kit's model of the hvt
+       PMOS in the flow's three dlygate4sd3_1 hold buffers leaks 0.64 uA each (1.9 uA of the
+       2.0 uA power-down current at ss_hot), where ff leaks pA.
+     - minor
+     - The cells are the kit's, taken as they are: with estimated junction areas
+       (W x 0.29 um a side, a side deck at ff, 125 C) the cells draw 3% more. The hold
+       buffers are the flow's choice; keeping them out of hold repair is open.
+     - ipd and the model bench's i_off_ua; flow bench (cell list against spice/seq_cells.spice).
+   * - Own review (curves of make signoff, 2026-12-23)
+     - Wake at ss_cold overshoots to 0.70 V against a final 0.50 V at about 60 ns after EN
+       (doc/wake.png), then settles to 0.1% by 253 ns.
+     - minor
+     - Open: the CM loop and the bias servo start together at wake; the row holds with 747 ns
+       of margin.
+     - Row wake at every corner.

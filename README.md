@@ -202,7 +202,8 @@ row reads one draw of it. `make model-records` writes the model's SNR and SNDR o
 input range and its average current against the conversion rate (doc/model_records.md).
 These four were run on 2026-12-22, before the core's starter took its gate from ENB, and were
 not re-run: in normal operation ENB is at VSS, as that gate was, and at the four corners
-wake moved by 0.1 ns at most and every other row kept its figure; the model records'
+wake moved by 0.1 ns at most, the shorted self-test output by under 3 nV, and every other
+row kept its figure; the model records'
 power-down currents did move (the table above has the new ones).
 
 Not met, and listed in signoff/pending with their figures and attempts: ipd (stretch,

@@ -23,11 +23,11 @@ flow, timed by OpenSTA). The run that made them is named above each table.
 | VSS | supply | 0 V | ground and substrate |
 | INP, INN | analog in | CM 0.9 V | differential input; gain is referred to the source's open-circuit voltage (400 ohm differential source) |
 | OUTP, OUTN | analog out | CM 0.9 V, 1.2 Vpp differential (HD3 rows), 1.0 V differential steps | to the SAR's sampling switch and 2 pF a side |
-| VOCM | analog in | 0.9 V | output common-mode reference (from the chip's reference; the bench's source here); draws no DC current |
+| VOCM | analog in | 0.9 V | output common-mode reference (from the chip's reference; the bench's source here); MOS gates only (the CM error amplifier and the bias replica) |
 | EN | digital in | CMOS, VDD | high: enabled; low: power-down (every DC path broken, sequencer in reset) |
 | TEST | digital in | CMOS, VDD, asynchronous | a rise starts the self-test sequence; low: normal operation (synchronised to CLK by two flops) |
 | CLK | digital in | CMOS, VDD, 10 MHz | the sequencer's clock; gated by EN inside, so it may run in power-down |
-| VREF12 | analog in | 1.2 V | reference of the test strings; draws current in test mode only |
+| VREF12 | analog in | 1.2 V | reference of the two test strings (28.9 kohm each at tt, switched at their foot: about 41.5 uA a string in test mode, by design) |
 | DONE | digital out | CMOS, VDD | high once SHORT, PLUS and MINUS have run, until TEST falls |
 
 ## Operating conditions
