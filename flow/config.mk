@@ -23,6 +23,12 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # routed hold slack was 0.087 ns; with 0.2 ns the flow's finish report gave 0.197 ns and
 # the final OpenSTA run 0.201 ns (python3 flow/run_flow.py, 2026-12-22).
 export HOLD_SLACK_MARGIN = 0.2
+# Not for hold repair: the kit's delay cells whose hvt PMOS is 0.42/0.5 (dlygate4sd3_1,
+# clkdlybuf4s50_1/_2). At ss, 125 C the kit's model of that device leaks 0.64 uA at VGS = 0
+# (pA at ff): three dlygate4sd3_1 hold buffers drew 1.9 uA of the driver's 2.0 uA in
+# power-down at ss_hot (the model bench, 2026-12-22).
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__clkdlybuf4s50_1 \
+    sky130_fd_sc_hd__clkdlybuf4s50_2
 export SETUP_SLACK_MARGIN = 0
 
 # 55 cells by make seq-cells (49 after the flow's own synthesis: 15 flops, 34 gates), with
