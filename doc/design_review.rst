@@ -256,13 +256,15 @@ a figure is judged wrongly), minor (a budget or a second-order error).
    * - Own review (the sequencer's cells)
      - The kit's standard-cell SPICE carries no junction areas (none of its MOS lines has
        ad/as/pd/ps), against the project's rule; and at ss, 125 C the kit's model of the hvt
-       PMOS in the flow's three dlygate4sd3_1 hold buffers leaks 0.64 uA each (1.9 uA of the
-       2.0 uA power-down current at ss_hot), where ff leaks pA.
+       PMOS 0.42/0.5 in the flow's three dlygate4sd3_1 hold buffers leaks 0.64 uA each (1.9
+       uA of the 2.0 uA power-down current at ss_hot), where ff leaks pA.
      - minor
      - The cells are the kit's, taken as they are: with estimated junction areas
-       (W x 0.29 um a side, a side deck at ff, 125 C) the cells draw 3% more. The hold
-       buffers are the flow's choice; keeping them out of hold repair is open.
-     - ipd and the model bench's i_off_ua; flow bench (cell list against spice/seq_cells.spice).
+       (W x 0.29 um a side, a side deck at ff, 125 C) the cells draw 3% more (open). The
+       delay cells with that device are kept out of hold repair (flow/config.mk): the
+       power-down current at ss_hot falls to 0.118 uA, hold slack 0.198 ns.
+     - ipd and the model bench's i_off_ua; flow bench (slack, and the cell list against
+       spice/seq_cells.spice).
    * - Own review (curves of make signoff, 2026-12-23)
      - Wake at ss_cold overshoots to 0.70 V against a final 0.50 V at about 60 ns after EN
        (doc/wake.png), then settles to 0.1% by 253 ns.

@@ -16,12 +16,13 @@ export SDC_FILE = $(FLOW_SRC)alder_seq.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-# Hold repaired to 0.2 ns over the SDC's 5% derate (early 0.95): three hold buffers, after
-# both reset synchroniser flops and the TEST synchroniser's first. The one extraction
-# (OpenRCX, one RC model) is read at both corners: the fast corner's lower wire RC is not
-# in it, which the margin is kept for. With 0.1 ns the
-# routed hold slack was 0.087 ns; with 0.2 ns the flow's finish report gave 0.197 ns and
-# the final OpenSTA run 0.201 ns (python3 flow/run_flow.py, 2026-12-22).
+# Hold repaired to 0.2 ns over the SDC's 5% derate (early 0.95), after both reset
+# synchroniser flops and the TEST synchroniser's first. The one extraction (OpenRCX, one RC
+# model) is read at both corners: the fast corner's lower wire RC is not in it, which the
+# margin is kept for. With 0.1 ns the routed hold slack was 0.087 ns; with 0.2 ns the final
+# OpenSTA run gave 0.201 ns with three dlygate4sd3_1 hold buffers (2026-12-22) and 0.198 ns
+# with the delay cells below kept out (clkdlybuf4s25 in their place; python3
+# flow/run_flow.py, 2026-12-23).
 export HOLD_SLACK_MARGIN = 0.2
 # Not for hold repair: the kit's delay cells whose hvt PMOS is 0.42/0.5 (dlygate4sd3_1,
 # clkdlybuf4s50_1/_2). At ss, 125 C the kit's model of that device leaks 0.64 uA at VGS = 0

@@ -91,14 +91,15 @@ and `slack_ns` (the worst setup or hold slack of both corners). It fails when a 
 report is missing, and when `spice/seq_cells.spice` no longer lists the routed netlist's
 cell types and counts. About 75 s on one thread.
 
-`python3 flow/run_flow.py` (and `signoff sim signoff/alder_drive.toml flow`), 2026-12-22:
-violations = 0, slack_ns = 0.2007 (hold at the fast corner; setup 46.95 ns slow, 48.62 ns
-fast; hold 0.74 ns slow). The routed block holds 202 instances: 15 dfrtp_1, 34 logic
-cells, 3 hold buffers, 8 port buffers, 4 clock-tree cells, a tie cell, 16 taps and 121
-fill cells (856 MOS). With them in `benches/ipd.sp`, held in reset from the driver's own
-gated clock, ENI and RDY, ipd at ff_cold, 125 C was 7.206 uA against 7.089 uA without them
-(`signoff sim signoff/alder_drive.toml ipd --corner ff_cold`, before the core's starter took
-its gate from ENB): the sequencer adds 0.117 uA.
+`python3 flow/run_flow.py`, 2026-12-23: violations = 0, slack_ns = 0.198 (hold at the fast
+corner). The routed block holds 208 instances (15 dfrtp_1, the logic, port and hold
+buffers, the clock tree, a tie cell, 16 taps and 126 fill cells). The kit's delay cells
+whose hvt PMOS is 0.42/0.5 are kept out of hold repair: at ss, 125 C the kit's model of
+that device leaks 0.64 uA, and three such hold buffers drew 1.9 uA of the driver's 2.0 uA
+in power-down at ss_hot (model bench, 2026-12-22); without them, 0.118 uA there. With the
+cells in `benches/ipd.sp`, held in reset from the driver's own gated clock, ENI and RDY,
+the sequencer added 0.117 uA to ipd at ff_cold, 125 C (`signoff sim
+signoff/alder_drive.toml ipd --corner ff_cold`, 2026-12-22, on the earlier netlist).
 
 ## The two commands
 
