@@ -248,3 +248,10 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    by 18.5% at tt and 37.4% at ff_cold and stops at ss_cold. Not adopted: the
    specification bounds settling and has no SNR row; the plan's SNR target is missed by
    0.16..0.42 dB. Listed in signoff/pending (noise_budget).
+42. **The sequencer's hold buffers drew 1.9 uA in power-down at ss_hot** (model bench's
+   sequencer deck, 2026-12-22: 1925 nA in reset at ss, 1.62 V, 125 C against 0.94 nA at
+   tt). Cause: the flow repaired hold with three dlygate4sd3_1, whose hvt PMOS 0.42/0.5
+   the kit's ss model gives 0.64 uA at VGS = 0 at 125 C (3.9 pA at ff, 125 C); the deck's
+   reset copy was sound. Fix: the kit's delay cells with that device (dlygate4sd3_1,
+   clkdlybuf4s50_1/_2) kept out of the flow (DONT_USE_CELLS): 0.118 uA in power-down at
+   ss_hot (model bench), hold slack 0.198 ns.
