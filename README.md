@@ -138,7 +138,7 @@ Figures from `make signoff` (signoff run on each configuration in signoff/), 202
 | idd | <= 1.2 mA | extracted core, other cells schematic | 0.708 | - | - | - | met |
 | selftest_gain | <= 2 % | extracted core, other cells schematic | 0.304 | 0.660 | 0.079 | 0.690 | met |
 | selftest_zero | <= 10 mV | extracted core, other cells schematic | 1.4e-06 | 2.2e-06 | 1.7e-06 | 4.1e-07 | met |
-| ipd | <= 1 uA | extracted core, other cells schematic | - | - | 3.070 (temp=125) | - | missed (stretch) |
+| ipd | <= 1 uA | extracted core, other cells schematic | - | - | 3.068 (temp=125) | - | missed (stretch) |
 | hd3_stretch | <= -70 dBc | extracted core, other cells schematic | -90.67 | -77.94 | -95.91 | -84.12 | met (stretch) |
 | main_tt | <= 4 % | extracted core, other cells schematic | 0.028 | - | - | - | met |
 | main | <= 4 % | extracted core, other cells schematic | 0.028 | 0.124 | 0.057 | 0.514 | met |
@@ -150,7 +150,7 @@ Figures from `make signoff` (signoff run on each configuration in signoff/), 202
 | seq_bench | <= 0 | RTL in Icarus | 0.000 | - | - | - | met |
 | seq_unknown | <= 0 | RTL in Icarus | 0.000 | - | - | - | met |
 | flow_violations | <= 0 | routed netlist (OpenROAD), OpenSTA | 0.000 | - | - | - | met |
-| flow_slack | >= 0 ns | routed netlist (OpenROAD), OpenSTA | 0.201 | - | - | - | met |
+| flow_slack | >= 0 ns | routed netlist (OpenROAD), OpenSTA | 0.198 | - | - | - | met |
 | no_zero_state | <= 10 mV | extracted core, other cells schematic | 0.560 | 0.076 | 0.756 | 1.023 | met |
 | zero_state_release | <= 10 mV | extracted core, other cells schematic | 0.560 | 0.072 | 0.755 | 1.036 | met |
 | headroom | >= 50 mV | schematic | 139.0 | 104.6 | 165.3 | 151.6 | met |
@@ -180,12 +180,12 @@ Figures that the benches print beside their rows (same run):
 | model: output noise, 1 kHz..1 GHz, uV rms (estimate from .noise) | model | 349.0 | 360.7 | 341.0 | 306.2 |
 | model: input noise density at 1 MHz, nV/rtHz (estimate) | model | 28.96 | 36.24 | 24.28 | 27.79 |
 | model: SNR into the SAR at 1.2 Vpp, dB | model | 58.74 | 58.58 | 58.85 | 59.31 |
-| model: enabled current with the sequencer's share, uA | model | 712.0 | 614.5 | 826.7 | 669.3 |
-| model: power-down current with the sequencer in reset, uA | model | 0.013 | 2.041 | 0.023 | 0.055 |
-| model: average current at 1 MS/s, uA | model | 712.0 | 614.5 | 826.7 | 669.3 |
-| model: average current at 100 kS/s, uA | model | 81.89 | 72.47 | 95.09 | 77.02 |
-| model: average current at 10 kS/s, uA | model | 8.200 | 9.084 | 9.530 | 7.751 |
-| model: average current at 1 kS/s, uA | model | 0.832 | 2.745 | 0.974 | 0.825 |
+| model: enabled current with the sequencer's share, uA | model | 712.0 | 612.6 | 826.7 | 669.2 |
+| model: power-down current with the sequencer in reset, uA | model | 0.013 | 0.118 | 0.023 | 0.001 |
+| model: average current at 1 MS/s, uA | model | 712.0 | 612.6 | 826.7 | 669.2 |
+| model: average current at 100 kS/s, uA | model | 81.89 | 70.55 | 95.09 | 76.96 |
+| model: average current at 10 kS/s, uA | model | 8.200 | 7.161 | 9.530 | 7.697 |
+| model: average current at 1 kS/s, uA | model | 0.832 | 0.822 | 0.974 | 0.771 |
 <!-- end of results table -->
 
 The drawn core is 6167 um2 (signoff's core.area_um2; 77.9 x 78.6 um) against the plan's
