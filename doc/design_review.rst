@@ -12,8 +12,8 @@ with estimated wire loads except the core, which runs from its extracted layout;
 "crossings" means ``make crossings`` at five crossings of the specification's ranges
 (doc/crossings.md), every cell as its schematic. The corners' figures come from ``make
 signoff`` of 2026-12-23, after the core's starter took its gate from ENB (a change that
-acts in power-down alone); the crossings, the mismatch run and the model records are of
-2026-12-22, before it. The corners' figures are in the README and the datasheet.
+acts in power-down alone), as do the model records; the crossings and the mismatch run
+are of 2026-12-22, before it. The corners' figures are in the README and the datasheet.
 
 Severity: critical (a binding row fails), serious (a row fails at a corner or crossing, or
 a figure is judged wrongly), minor (a budget or a second-order error).

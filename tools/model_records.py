@@ -77,7 +77,7 @@ def main(argv=None):
             ("kT/C, uV rms", "ktc_uv", "{:.1f}"),
             ("SNR at 1.2 Vpp, dB", "snr_db", "{:.2f}"),
             ("enabled current (idd + sequencer), uA", "i_on_ua", "{:.1f}"),
-            ("power-down current (ipd + sequencer), uA", "i_off_ua", "{:.3f}"),
+            ("power-down current (ipd, with the sequencer held in reset), uA", "i_off_ua", "{:.3f}"),
             ("sequencer enabled, uA", "iseq_on_ua", "{:.2f}"),
             ("sequencer in reset, nA", "iseq_off_na", "{:.2f}")]
     for label, key, f in rows:

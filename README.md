@@ -201,11 +201,10 @@ self-test's gain error reaches 2.80% (4 of 20 samples over 2%) and its shorted o
 1.82 mV at ss_cold at the driver's input, the drawn pair alone 1.47 mV; the 20-sample CI
 row reads one draw of it. `make model-records` writes the model's SNR and SNDR over the
 input range and its average current against the conversion rate (doc/model_records.md).
-These four were run on 2026-12-22, before the core's starter took its gate from ENB, and were
+The first three were run on 2026-12-22, before the core's starter took its gate from ENB, and were
 not re-run: in normal operation ENB is at VSS, as that gate was, and at the four corners
 wake moved by 0.1 ns at most, the shorted self-test output by under 3 nV, and every other
-row kept its figure; the model records'
-power-down currents did move (the table above has the new ones).
+row kept its figure. The model records are of 2026-12-23, on this circuit.
 
 Not met, and listed in signoff/pending with their figures and attempts: ipd (stretch,
 3.07 uA at ff, 125 C: the output PMOS's leakage); the plan's noise budget (output noise
