@@ -188,7 +188,7 @@ Figures that the benches print beside their rows (same run):
 | model: average current at 1 kS/s, uA | model | 0.832 | 0.822 | 0.974 | 0.771 |
 <!-- end of results table -->
 
-The drawn core is 6167 um2 (signoff's core.area_um2; 77.9 x 78.6 um) against the plan's
+The drawn core is 6167 um2 (signoff's core.area_um2) against the plan's
 0.02 mm2, and all analog blocks about 0.053 mm2 by estimate (doc/area.md) against 0.06 mm2;
 the layout picture is doc/core_layout.png.
 

@@ -145,7 +145,7 @@ are in doc/model_records.md (`make model-records`, outside CI).
 
 | part | area | source |
 |---|---|---|
-| gain-stage core (drawn) | 6167 um2 (77.9 x 78.6 um) | signoff's core.area_um2, `signoff run signoff/core.toml` in `make signoff`, 2026-12-23 |
+| gain-stage core (drawn) | 6167 um2 | signoff's core.area_um2, `signoff run signoff/core.toml` in `make signoff`, 2026-12-23 |
 | all analog blocks | about 0.053 mm2 (52,600 um2) | estimate, doc/area.md (`make area`, same run) |
 | sequencer | 2500 um2 (50 x 50 um die, 39 x 38 um core) | the stock OpenROAD flow's floorplan (flow/config.mk) |
 
@@ -161,7 +161,7 @@ and a tap ring, so the estimate leans high), with their MIM caps at their own si
    clocks after the bias reference runs (RDY, inside).
 2. Measure the normal gain G: apply two DC inputs of known open-circuit difference
    (for example +0.25 V and -0.25 V differential from the 400 ohm source) and convert each.
-3. Raise TEST and keep CLK running at 10 MHz. After two clocks of synchronisation the
+3. Raise TEST and keep CLK running at 10 MHz. Within three clocks (two to synchronise TEST, one to start) the
    sequencer holds SHORT for 64 clocks (6.4 us), then PLUS for 64, then MINUS for 64, and
    raises DONE. Convert once near the end of each phase (the bench reads each phase's
    output 100 ns before its select falls).
