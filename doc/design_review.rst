@@ -242,7 +242,11 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        ipd at ff, 1.98 V, 125 C 7.21 -> 3.07 uA, 13 nA at tt 27 C; wake unchanged. The
        rest is the 320/1 lvt output PMOS's leakage (stretch row, open).
      - Stretch row ipd (CI); the model bench's i_off_ua at each corner's own temperature;
-       core.toml's DRC and LVS with the new port.
+       core.toml's DRC and LVS with the new port. With XSTP off in power-down STB has no
+       pull-up: a scratch copy of the ipd deck with both inputs at 0 V (outputs 0.27..0.37 V,
+       so XST1/XST2 are weak) read STB within 1.5 mV of VSS and 0.055 uA at ff_cold, 3.62
+       uA at ff, 125 C, 0.147 uA at ss_hot (`signoff sim` on a scratch configuration,
+       --schematic, 2026-12-23): no path opens through XSD1/XSD2.
    * - Own review (noise, from the model)
      - The plan's 300 uV and 59 dB are missed: 306..361 uV, 58.58..59.31 dB. The plan
        assumed Rin/Rf dominate; by device, the amplifier is 60% of the noise power (core

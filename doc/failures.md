@@ -255,3 +255,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    reset copy was sound. Fix: the kit's delay cells with that device (dlygate4sd3_1,
    clkdlybuf4s50_1/_2) kept out of the flow (DONT_USE_CELLS): 0.118 uA in power-down at
    ss_hot (model bench), hold slack 0.198 ns.
+43. **The generated results table labelled most of the sign-off's rows "schematic"**
+   (tools/results_table.py, first cut, 2026-12-23). Cause: it took the source from the
+   bench's name, while in signoff/alder_drive.toml the core is a drawn cell, so every
+   transistor bench there runs the extracted core. Fix: every alder_drive bench is
+   "extracted core, other cells schematic"; headroom's "schematic"; model, seq and flow
+   their own; README and datasheet regenerated before the run was cited.
