@@ -82,7 +82,7 @@ XRNM AN41 TAN VSS tm_ser41
 * S_n and its copies: pfet_01v8_lvt 52/0.35, 4 fingers of 13 um, well at VDD. B (the
 * summing-node side) takes the two inner diffusions. 24.7 kohm um at ss_cold, 0.9 V.
 .subckt tm_sw A GB B VDD
-XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=4 ad=7.54 as=11.31 pd=1.16 ps=27.74
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=8 ad=17.4 as=21.75 pd=2.32 ps=32.9
 .ends tm_sw
 
 * select at a 1.025 V tap: pfet_01v8_lvt 240/0.35 (8 x 30 um); loaded, the tap sits at
