@@ -1,16 +1,26 @@
 alder-drive loops: phase margins of the differential, common-mode and bias servo loops
-* The plan, section 4 "loops": Tian double injection (voltage then current, each loop
-* broken at one point, the rest of the circuit unchanged), SAR load tracking (2 pF a side).
-* The driver's leaf cells are wired as in spice/alder_drive.spice, with its estimated wire
-* loads; the sequencer is replaced by kit buffers holding normal mode (SELN high).
+* Tian double injection (voltage then current, each loop broken at one point, the rest of
+* the circuit unchanged), SAR load tracking (2 pF a side). The driver's leaf cells are wired
+* as in spice/alder_drive.spice, with its estimated wire loads; the sequencer is replaced by
+* kit buffers holding normal mode (SELN high).
 *   differential: broken at the summing nodes, network side (x) against the pair's gates
 *   common mode:  broken at the injection node, MINJ's drain (x) against CMI
 *   bias servo:   broken inside bias between SD (x) and the tail-line driver's gate SG
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(x)/v(y) under voltage injection,
-* Ti = -i(x side)/i(y side) under current injection; PM = 180 + phase(T) at |T| = 1.
+* Ti = -i(x side)/i(y side) under current injection; PM = 180 + phase(T) at |T| = 1,
+* folded into (-180, 180].
+* Sign convention: T is the return ratio, positive at low frequency for negative feedback;
+* so it reads for the differential and bias loops. The CM loop is broken at the injector's
+* drain, a current source, where the voltage injection is ill-conditioned: at 1 kHz Tv
+* comes out near 180 deg and Ti near 0 deg, and T takes the sign of the larger (180 deg at
+* tt, ff_cold and ss_cold, 0 deg at ss_hot), so t_cm_1k_db is not a loop gain. Near the
+* crossover (tt: |Tv| 48 dB where |Ti| is 0 dB) T follows Ti, the current return ratio,
+* so pm_cm reads that loop's margin. The direct check is the closed-loop step printed beside it:
+* cm_step_overshoot_pct, the output CM's overshoot for a 10 mV VOCM step through 200 ohm
+* (cm_step_mv its final step, which should be 10).
 * Also printed: DC loop gains, the injector's share of the tail current, output CM error,
-* and the summing node's capacitance and the feedback network's time constants (the design
-* review, R18), at 1 MHz, far below both loops' crossovers:
+* and the summing node's capacitance and the feedback network's time constants, at 1 MHz,
+* far below both loops' crossovers:
 *   c_core_pf  the core's side of the summing node, -i(VBP)/v(vgp) under the differential
 *              voltage injection (the pair's gate with its degeneration, the core's wiring);
 *   c_net_pf   the network's side without Cf: a second fbnet + testmux with their wire
@@ -24,7 +34,9 @@ alder-drive loops: phase margins of the differential, common-mode and bias servo
 .include benches/sarload.spice
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}
-VOCM vocm 0 0.9
+* VOCM through 200 ohm; its pulse is the CM step of the transient (DC and AC see 0.9 V)
+VOCM vocm0 0 dc 0.9 pulse(0.9 0.91 0.5u 1n 1n 10u 20u)
+RVOCM vocm0 vocm 200
 VREF vref12 0 1.2
 VEN en0 0 {vdd}
 REN en0 en 200
@@ -78,12 +90,11 @@ RSP sp0 inp 200
 RSN sn0 inn 200
 VTRK trk vdd 0
 XLOAD vddl 0 outp outn trk cp cn sarload
-* Operating point: without hints ngspice's gmin and source stepping both fail on this
-* circuit (the bias's start-up and the core's starter give it more than one DC solution)
-* and it falls back to a transient operating point (seen at tt and ss_cold, 2026-12-22). The nodesets below, the working point
-* at tt (loops bench, 2026-12-22), guide the DC solution to that state at every corner;
-* the deck prints the voltages it linearises about (op_*), so a reader can see that it is
-* the working point (outputs and summing nodes at 0.9 V, the bias running).
+* Operating point: the bias's start-up and the core's starter give this circuit more than
+* one DC solution, and ngspice's gmin and source stepping fail on it unaided. The nodesets
+* are the working point at tt; the deck prints the voltages it linearises about (op_*),
+* so a reader can see that it is the working point (outputs and summing nodes at 0.9 V,
+* the bias running).
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xp)=1.106 v(xn)=1.106 v(vgp)=0.9 v(vgn)=0.9
 .nodeset v(vgpx)=0.9 v(vgnx)=0.9 v(sp)=0.35 v(sn)=0.35 v(cmi)=0.36 v(cmix)=0.36
 .nodeset v(vcas)=1.284 v(ibo)=1.027 v(ibc)=1.284 v(rdy)=1.8
@@ -224,5 +235,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata loops_dm.txt tdd phd
 wrdata loops_cm.txt tcd phc
+* closed-loop CM step: VOCM rises 10 mV at 0.5 us, every AC source at 0
+tran 0.5n 2u
+let vcm = (v(outp)+v(outn))/2
+meas tran vcm0 avg vcm from=0.3u to=0.5u
+meas tran vcm1 avg vcm from=1.8u to=2u
+meas tran vcmmax max vcm from=0.5u to=2u
+let cmstep = 1000*(vcm1-vcm0)
+let cmos = 100*(vcmmax-vcm1)/(vcm1-vcm0)
+echo "cm_step_mv = $&cmstep"
+echo "cm_step_overshoot_pct = $&cmos"
 .endc
 .end
