@@ -7,7 +7,8 @@ alder-drive wake: from EN rising to 0.1% of the final output
 * empty, as after power-on or a long power-down at 125 C: .ic sets the injector gate EO and
 * the RC's other plate RCM to VDD (the capacitor holds 0 V), the state the power-down switch
 * already holds EO in. cm_err_100ns_mv: output common mode minus VOCM 100 ns after EN's
-* 50% point, signed.
+* 50% point, signed. overshoot_pct: how far vd passes its final value after EN rises, in
+* percent of the final value.
 .include benches/front.inc
 VDD vdd 0 {vdd}
 VEN en0 0 pwl(0 0 200n 0 201n {vdd})
@@ -28,6 +29,9 @@ meas tran tlast when err=0 fall=last
 let tw = (tlast-ten)*1e9
 echo "t_wake_ns = $&tw"
 echo "final_v = $&vfin"
+meas tran vpk max vd from=200n to=2u
+let osh = 100*(vpk-vfin)/vfin
+echo "overshoot_pct = $&osh"
 let vcm = (v(outp)+v(outn))/2-0.9
 let t100 = ten+100n
 meas tran cm100 find vcm at=t100
