@@ -1,5 +1,5 @@
 # alder-drive: build, benches and tests. The sign-off is the machine's `signoff` command.
-#   make          build everything from source (the sequencer's Icarus simulation)
+#   make          build what the benches need: the sequencer's RTL and the drawn core
 #   make run      the main bench (whole driver, duty-cycled conversion) at typical
 #   make test     pytest cases, the sequencer's Icarus bench, `signoff run` whole on each
 #                 configuration in signoff/, then signoff/pending
@@ -24,7 +24,7 @@ CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
 BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup zerostate
 
 .PHONY: all run test tt signoff pending crossings mismatch plots area results
-all: rtl
+all: rtl layout
 
 include mk/rtl.mk
 include mk/tools.mk

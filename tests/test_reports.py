@@ -63,6 +63,20 @@ def test_update_needs_markers(tmp_path):
     assert "new" in text and "old" not in text and text.startswith("a\n") and text.endswith("b\n")
 
 
+def test_update_writes_printed_figures_only_where_marked(tmp_path):
+    readme, sheet = tmp_path / "README.md", tmp_path / "datasheet.md"
+    write(str(readme), f"{rt.START}\nold\n{rt.END}\n")
+    write(str(sheet), f"{rt.START}\nold\n{rt.END}\n{rt.PSTART}\nstale\n{rt.PEND}\n")
+    rt.update(str(readme), "rows", "figures")
+    rt.update(str(sheet), "rows", "figures")
+    assert "figures" not in readme.read_text()
+    text = sheet.read_text()
+    assert "rows" in text and "figures" in text and "stale" not in text
+    write(str(sheet), f"{rt.START}\nold\n{rt.END}\n{rt.PSTART}\nno end\n")
+    with pytest.raises(rt.TableError):
+        rt.update(str(sheet), "rows", "figures")
+
+
 def test_area_footprints(tmp_path):
     p = tmp_path / "cell.spice"
     write(str(p), "* a cell\n"
