@@ -1,8 +1,8 @@
 // alder_seq: test-mode sequencer of the alder-drive ADC driver.
 //
-// The plan, section 2 ("Sequencer"): reset = NOT(EN AND RDY), asserted
-// asynchronously and released synchronously through two flops, so a supply
-// ramp with EN held high keeps the logic in reset until the bias raises RDY.
+// Reset = NOT(EN AND RDY), asserted asynchronously and released synchronously
+// through two flops, so a supply ramp with EN held high keeps the logic in
+// reset until the bias raises RDY.
 // TEST is synchronised to CLK by two flops. A rise of the synchronised TEST
 // runs SHORT (selz) for 64 clocks, PLUS (selp) for 64, MINUS (selm) for 64,
 // then returns to NORMAL with DONE high until TEST falls. TEST low at any
@@ -30,78 +30,79 @@ module alder_seq (
 );
 
     localparam int unsigned PHASE_CLOCKS = 64;
-    localparam int unsigned CW = $clog2(PHASE_CLOCKS);
+    localparam int unsigned COUNT_WIDTH = $clog2(PHASE_CLOCKS);
 
     // ---- reset: asynchronous assert, synchronous release -------------------
-    logic arst_n;
-    logic rst_q1, rst_n;
+    logic reset_async_n;
+    logic reset_sync1, reset_n;
 
-    assign arst_n = en & rdy;
+    assign reset_async_n = en & rdy;
 
-    always_ff @(posedge clk or negedge arst_n) begin
-        if (!arst_n) begin
-            rst_q1 <= 1'b0;
-            rst_n  <= 1'b0;
+    always_ff @(posedge clk or negedge reset_async_n) begin
+        if (!reset_async_n) begin
+            reset_sync1 <= 1'b0;
+            reset_n     <= 1'b0;
         end else begin
-            rst_q1 <= 1'b1;
-            rst_n  <= rst_q1;
+            reset_sync1 <= 1'b1;
+            reset_n     <= reset_sync1;
         end
     end
 
     // ---- TEST synchroniser and rise detect ---------------------------------
-    logic test_q1, test_s, test_d;
+    logic test_sync1, test_sync, test_delayed;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            test_q1 <= 1'b0;
-            test_s  <= 1'b0;
-            test_d  <= 1'b0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            test_sync1   <= 1'b0;
+            test_sync    <= 1'b0;
+            test_delayed <= 1'b0;
         end else begin
-            test_q1 <= test;
-            test_s  <= test_q1;
-            test_d  <= test_s;
+            test_sync1   <= test;
+            test_sync    <= test_sync1;
+            test_delayed <= test_sync;
         end
     end
 
-    wire start = test_s & ~test_d;
+    wire test_rise = test_sync & ~test_delayed;
 
     // ---- phase flops (one-hot) and phase counter ---------------------------
-    logic [CW-1:0] cnt;
-    logic nz, np, nm, nd;
+    logic [COUNT_WIDTH-1:0] phase_count;
+    logic next_short, next_plus, next_minus, next_done;
 
     wire idle  = ~(selz | selp | selm | done);
     wire legal = idle | ({selz, selp, selm, done} == 4'b1000) | ({selz, selp, selm, done} == 4'b0100)
                | ({selz, selp, selm, done} == 4'b0010) | ({selz, selp, selm, done} == 4'b0001);
-    wire last  = &cnt;   // 64th clock of a phase
+    wire last_clock = &phase_count;  // 64th clock of a phase
 
     always_comb begin
-        nz = 1'b0;
-        np = 1'b0;
-        nm = 1'b0;
-        nd = 1'b0;
-        if (test_s && legal) begin
-            if (idle)      nz = start;
-            else if (selz) begin np = last;  nz = ~last; end
-            else if (selp) begin nm = last;  np = ~last; end
-            else if (selm) begin nd = last;  nm = ~last; end
-            else           nd = 1'b1;       // done: hold until TEST falls
+        next_short = 1'b0;
+        next_plus  = 1'b0;
+        next_minus = 1'b0;
+        next_done  = 1'b0;
+        if (test_sync && legal) begin
+            if (idle)      next_short = test_rise;
+            else if (selz) begin next_plus  = last_clock; next_short = ~last_clock; end
+            else if (selp) begin next_minus = last_clock; next_plus  = ~last_clock; end
+            else if (selm) begin next_done  = last_clock; next_minus = ~last_clock; end
+            else           next_done = 1'b1;  // done: hold until TEST falls
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             selz <= 1'b0;
             selp <= 1'b0;
             selm <= 1'b0;
             done <= 1'b0;
-            cnt  <= '0;
+            phase_count <= '0;
         end else begin
-            selz <= nz;
-            selp <= np;
-            selm <= nm;
-            done <= nd;
+            selz <= next_short;
+            selp <= next_plus;
+            selm <= next_minus;
+            done <= next_done;
             // Counts the clocks of a test phase; wraps to 0 at a phase change.
-            cnt  <= ((selz | selp | selm) && (nz | np | nm)) ? cnt + 1'b1 : '0;
+            phase_count <= ((selz | selp | selm) && (next_short | next_plus | next_minus))
+                           ? phase_count + 1'b1 : '0;
         end
     end
 

@@ -18,9 +18,9 @@ and `slack_ns` (the worst setup or hold slack of both corners). It fails when a 
 report is missing, and when `spice/seq_cells.spice` no longer lists the routed netlist's
 cell types and counts. About 75 s on one thread.
 
-`python3 flow/run_flow.py`, 2026-12-23: violations = 0, slack_ns = 0.198 (hold at the fast
-corner). The routed block holds 208 instances (15 dfrtp_1, the logic, port and hold
-buffers, the clock tree, a tie cell, 16 taps and 126 fill cells). The kit's delay cells
+`python3 flow/run_flow.py`, 2026-12-23: violations = 0, slack_ns = 0.204 (hold at the fast
+corner). The routed block holds 212 instances (15 dfrtp_1, the logic, port and hold
+buffers, the clock tree, a tie cell, 16 taps and 130 fill cells). The kit's delay cells
 whose hvt PMOS is 0.42/0.5 are kept out of hold repair: at ss, 125 C the kit's model of
 that device leaks 0.64 uA, and three such hold buffers drew 1.9 uA of the driver's 2.0 uA
 in power-down at ss_hot (model bench, 2026-12-22); without them, 0.118 uA there. With the
