@@ -1,9 +1,9 @@
 alder-drive gain: differential gain at 10 kHz from the 400 ohm source's open-circuit voltage
 * The specification, section 4: gain 2.00 within 4% at 10 kHz. SAR switch tracking (2 pF
-* a side), EN high, TEST low. One analysis a run: the sequencer's Icarus simulation
-* can't be restarted by a second analysis. gain = peak-to-peak of v(outp) - v(outn) over that of the source's open-circuit
-* voltage (0.2 V peak differential), over the last of 1.5 periods of a 10 kHz sine; a
-* transient because the sequencer (d_cosim) holds its reset state only in time.
+* a side), EN high, TEST low. gain = peak-to-peak of v(outp) - v(outn) over that of the
+* source's open-circuit voltage (0.2 V peak differential), over the last 100 us of 1.5
+* periods of a 10 kHz sine. A transient, because the sequencer (d_cosim) holds its reset
+* state only in time, and one analysis a run: its Icarus simulation can't be restarted.
 .include benches/front.inc
 VDD vdd 0 {vdd}
 VEN en0 0 {vdd}

@@ -1,19 +1,17 @@
 alder-drive main: whole driver, duty-cycled conversion into the SAR
-* The plan, section 4 "main": bias from a 10 us supply ramp with EN held high (review
-* R7), EN from the bench, SAR switch from the 10 MHz bench clock. Three conversions: EN
-* rises at 13, 15 and 17 us; 1 us later the switch tracks for 150 ns (from a clock edge)
-* and opens. The sample is the capacitors' differential voltage at the sampling instant,
-* the SAR clock's falling edge (TRK through VDD/2 at the switch drivers' input), before
-* either of the switch's gates moves and its channel charge leaves (reviews R13, R15): the
-* PMOS turns off first and, its charge depending on the level, moves the differential
-* sample by tens of mV at 80/0.35. The sample is compared with 2 x
-* the source's open-circuit voltage. The source is -0.25, +0.25, -0.25 V differential,
-* so the cap holds the other sign before each judged track (kickback). err_pct is the
-* worse of the last two. pedestal_mv: what the SAR's own switch adds to the held
-* differential sample in the 100 ns after that instant (its charge injection, a figure
-* of the SAR, not of the driver; the worse of the two). cm_ramp_mv: output common mode
-* against VOCM at 12 us, after the ramp with EN high (a latched state with both outputs
-* at VSS shows here).
+* Bias from a 10 us supply ramp with EN held high, EN from the bench, SAR switch from the
+* 10 MHz bench clock. Three conversions: EN rises at 13, 15 and 17 us; 1 us later the
+* switch tracks for 150 ns (from a clock edge) and opens. The sample is the capacitors'
+* differential voltage at the sampling instant, the SAR clock's falling edge (TRK through
+* VDD/2 at the switch drivers' input), before either of the switch's gates moves and its
+* channel charge leaves: that charge, level-dependent, is the SAR's own and moves the held
+* sample by tens of mV. The sample is compared with 2 x the source's open-circuit voltage.
+* The source is -0.25, +0.25, -0.25 V differential, so the cap holds the other sign before
+* each judged track (kickback). err_pct is the worse of the last two. pedestal_mv: what the
+* SAR's own switch adds to the held differential sample in the 100 ns after that instant
+* (its charge injection, a figure of the SAR, not of the driver; the worse of the two).
+* cm_ramp_mv: output common mode against VOCM at 12 us, after the ramp with EN high (a
+* latched state with both outputs at VSS shows here).
 .include benches/front.inc
 .param tr=10u
 VDD vdd 0 pwl(0 0 10u {vdd})
