@@ -91,7 +91,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        Rf Cf differ (R18's budget is missed), so the network's doublet sits near the
        crossover and moves the closed-loop poles. The model takes the doublet out of the
        measured fc and PM, closes the loop exactly (three poles) and takes the step
-       response from poles and residues, with slew ahead (design failures, 34, 35).
+       response from poles and residues, with slew ahead (design failures, 40, 41).
      - Row model_settle (bench model, which runs the transistors' settle deck itself):
        9.2 / 6.7 / 0.6 / 8.1% at tt / ss_hot / ff_cold / ss_cold (limit 15%); the
        highest-PM corner, ss_cold (82.6 deg), is 8.1%. The model reads 4..9% fast at three
@@ -111,7 +111,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        corner and at the crossing; RSW 26/0.35. At 125 C the rest was the output PMOS's
        falling output resistance at the top crest: 160/1 (-61.2 -> -71.6 dBc at ss_hot),
        then 320/1 at half the density (gds at the top crest 90.5 uS with 160/1 against
-       64 uS of load; design failures, 24).
+       64 uS of load; design failures, 30).
      - Rows hd3 and hd3_stretch (the README gives the four corners, extracted core);
        -73.2 dBc at the crossing ff 1.62 V 125 C, the worst of ``make crossings``
        (doc/crossings.md).
@@ -174,7 +174,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - Rf Cf carried as a pole in the settling budget and in the model. The plan's
        (Rs + Rin) C_sum <= 3..4 ns is not met: 5.2..7.5 ns. The core alone is 2.7..3.3 ns,
        and PMOS switches with Ron <= 5% of Rs + Rin add 0.24..0.32 pF whatever Rin is.
-       Four recorded attempts (design failures, 25): no kit device at the 0.9 V node has a
+       Four recorded attempts (design failures, 31): no kit device at the 0.9 V node has a
        smaller Ron C at ss_cold; the best (Rin 2 units, the switches' wells on VOCM,
        3.0..4.33 ns) still misses at ss_hot and breaks the plan's Rin range and light-load
        budget, so it is not used; settling meets its row with 48% margin or more.
@@ -219,7 +219,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
    * - Own review (crossings after the 320/1 output PMOS)
      - Output CM 7.2 mV low at ff, 1.62 V, 125 C (no_zero_state 7.27 mV against 10 mV):
        the error amplifier's mirror balanced at 35 uA of injection, the loop needed 19.7 uA
-       there (design failures, 27).
+       there (design failures, 33).
      - serious
      - Mirror load 1.5/1: balance at about 23 uA, mid-way in the 19.7..36.8 uA that the
        crossings need. The balance is still set by the reference current, not by I_R:
@@ -238,7 +238,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        ff_cold -40 C): a DC path, not leakage. In power-down S_n holds both outputs at the
        input's 0.9 V, so the starter's XST1/XST2 stay on and XSTP (gate on VSS) fed them.
      - serious
-     - XSTP's gate on ENB, a new core port on its own drawn track (design failures, 40):
+     - XSTP's gate on ENB, a new core port on its own drawn track (design failures, 46):
        ipd at ff, 1.98 V, 125 C 7.21 -> 3.07 uA, 13 nA at tt 27 C; wake unchanged. The
        rest is the 320/1 lvt output PMOS's leakage (stretch row, open).
      - Stretch row ipd (CI); the model bench's i_off_ua at each corner's own temperature;
@@ -252,7 +252,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        assumed Rin/Rf dominate; by device, the amplifier is 60% of the noise power (core
        32%, output sinks 17%, tails 10% at tt), over a 37 MHz noise bandwidth.
      - minor
-     - Open: three attempts (design failures, 41); an output series resistor of 2.41 kohm
+     - Open: three attempts (design failures, 47); an output series resistor of 2.41 kohm
        meets the budget but slows settling by 35..65% and takes the model off the
        transistors. The specification has no SNR row. Listed in signoff/pending
        (noise_budget).

@@ -40,7 +40,7 @@ Cases that stopped a block or missed a row at a crossing, and what was done (doc
   -51.4 dBc (the output PMOS at the top crest). Mended in cmfb and outstage; with the
   160/1 output PMOS hd3 there was -66.6 dBc, which met the locked -63 but not the plan's
   -70 bar; the 320/1 output PMOS (half the density) gives -73.2 dBc in this sweep
-  (design failures, 24). The hd3 row holds it in this sweep.
+  (design failures, 30). The hd3 row holds it in this sweep.
 - ss_cold_res_low, first run of this sweep: the cascode 25 mV above Vdsat (headroom row
   missed) with RM of 6 units; mended with 5 units (67.7 mV). With the 320/1 output PMOS
   VSG is lower and RM is 6 units again: 91.4 mV at the least (ff_hot_lv). The headroom row
@@ -52,5 +52,5 @@ Cases that stopped a block or missed a row at a crossing, and what was done (doc
   -7.25 mV; no_zero_state 7.27 and zero_state_release 7.25 mV against the project's 10 mV
   rows). The lower VSG lowered I_R and the injection that the loop needs (19.7 uA), and EO
   settled away from the error amplifier's mirror balance (35 uA). Mended with the mirror
-  load at 1.5/1 (balance about 23 uA): 1.5 mV (design failures, 27). The zero-state rows
+  load at 1.5/1 (balance about 23 uA): 1.5 mV (design failures, 33). The zero-state rows
   hold the case in this sweep and at the four corners.

@@ -1,7 +1,6 @@
 # Design failures met, with cause and fix
 
 Each entry: what failed, its cause, its fix, and the run that showed it.
-
 1. **Common-mode loop phase margin 42.6 deg at tt** (exploratory loops deck with ideal bias
    stand-ins, `signoff sim ... loops --corner tt`, 2026-12-22). Cause: the series RC's zero
    (14 kohm, 2.5 pF: 4.5 MHz) sat above the CM crossover (3.9 MHz): two integrators crossed
@@ -56,60 +55,64 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    either gate moves; the SAR switch's pedestal is printed apart (review R13).
 12. **Core layout, first LVS: two RZ ends and the XST2 gate open** (`signoff run
    signoff/core.toml`). Cause: met2 tracks stopped short of the met3 straps above them.
-   Fix: tracks run to the straps' columns. **First DRC: KLayout psdm.1 at the tap ring's
-   corners** (side strips' implant 0.05 um short): one psdm over each side strip's height.
-   **Magic LU.2**: the starter's n-diffusions over 15 um from a tap: a local p-tap.
-   **Unequal summing-node wiring** (VGP 25.3 fF, VGN 28.5 fF extracted): both pair rows
-   had XM1's tracks nearest; row 2's bands mirrored (26.87 / 26.92 fF).
-13. **Test gain 1.74% off at ss_cold** (selftest, after the PMOS-led test mux). Cause: the
+   Fix: tracks run to the straps' columns.
+13. **Core layout, first DRC: KLayout psdm.1 at the tap ring's corners** (`signoff run
+   signoff/core.toml`). Cause: the side strips' implant stopped 0.05 um short of the
+   corners. Fix: one psdm over each side strip's height.
+14. **Core layout: Magic LU.2** (`signoff run signoff/core.toml`). Cause: the starter's
+   n-diffusions lay over 15 um from a tap. Fix: a local p-tap beside them.
+15. **Core layout: unequal summing-node wiring** (VGP 25.3 fF, VGN 28.5 fF extracted). Cause:
+   both pair rows had XM1's tracks nearest. Fix: row 2's bands mirrored (26.87 / 26.92 fF).
+16. **Test gain 1.74% off at ss_cold** (selftest, after the PMOS-led test mux). Cause: the
    0.775 V tap sits at 0.85 V under load, where an lvt NMOS select is 300 ohm at ss_cold.
    Fix: a transmission gate there (0.67% afterwards).
-14. **Cf sized for a 0.2 pF summing node**: measured 0.32 pF with the first switches and
+17. **Cf sized for a 0.2 pF summing node**: measured 0.32 pF with the first switches and
    0.53..0.60 pF with the PMOS-led ones. Fix: Cf 12 x 12 from the measurement; the loops
    bench now prints C_sum and Rf Cf (review R18).
-15. **Output sinks in triode** (headroom bench: -55 mV at ss_hot, 8 mV at ss_cold). Cause:
-   RBC 2.4 kohm. Fix: 10.3 kohm, then 12.7 kohm for 125 C at 1.62 V. **Sink current
-   172..257 uA over the corners** (IBO from the reference alone, which falls at cold):
-   IBO = I_ref + 0.21 I_R. **pm_bias 57 deg at ff_cold** after new gates on the tail line:
-   XMDT 24/1, XME 6/2. **Servo start about 300 ns at ss_cold**: a strong X-gated pull-down
-   of SD while the reference starts (holding SD at VSS leaked 0.65 uA more at ff, 125 C).
-16. **Wake precharge, first versions**: a 2/0.15 gate slewed EO at only 19 uA; the replica on
+18. **Output sinks in triode** (headroom bench: -55 mV at ss_hot, 8 mV at ss_cold). Cause:
+   RBC 2.4 kohm. Fix: 10.3 kohm, then 12.7 kohm for 125 C at 1.62 V.
+19. **Sink current 172..257 uA over the corners.** Cause: IBO came from the reference alone,
+   which falls at cold. Fix: IBO = I_ref + 0.21 I_R.
+20. **pm_bias 57 deg at ff_cold** after new gates on the tail line. Fix: XMDT 24/1, XME 6/2.
+21. **Servo start about 300 ns at ss_cold.** Fix: a strong X-gated pull-down of SD while the
+   reference starts (holding SD at VSS instead leaked 0.65 uA more at ff, 125 C).
+22. **Wake precharge, first versions**: a 2/0.15 gate slewed EO at only 19 uA; the replica on
    EO itself cost pm_cm (61.6 deg at ff_cold); the error amplifier switched off during the
    window left the CM 150..400 mV off at release. Fix: the replica on its own node behind a
    6/0.15 transmission gate, the error amplifier left on.
-17. **settle at ss_hot 149 ns** (110.7 before) with VCAS referred to CMI. Cause: the stack
+23. **settle at ss_hot 149 ns** (110.7 before) with VCAS referred to CMI. Cause: the stack
    followed CMI's moves during a step into the cascode gates and the servo's replica
    cascode, and the CM loop carried them out with its slow RC; a capacitor on VCAS cost
    pm_cm 3..8 deg (57.7 deg at ss_hot with 2 pF). Fix: VCAS from a static replica of the
    pair's source following VOCM: settle 78 ns at ss_hot.
-18. **hd3 -61.2 dBc at ss_hot and -51.4 at ff, 1.62 V, 125 C** after the switch repair
+24. **hd3 -61.2 dBc at ss_hot and -51.4 at ff, 1.62 V, 125 C** after the switch repair
    (linear-resistor switches in a scratch copy gave the same: not the switches). Cause:
    the 50/0.5 output PMOS, 87 mV out of triode at the top crest, its output resistance
    falling there; at 125 C the loop (30 dB) could not suppress it. Headroom alone (80/0.5,
    RM 6 units, RBC 12.7 kohm) gave -66.7 / -62.0. Fix: 160/1 (loop gain +6 dB): -71.6 /
    -66.1 dBc. The crossing still misses the -70 bar of the plan (listed).
-19. **Output CM 29 mV high at ff, 1.62 V, 125 C** (loops at that crossing). Cause: EO's
+25. **Output CM 29 mV high at ff, 1.62 V, 125 C** (loops at that crossing). Cause: EO's
    power-down switch, an lvt PMOS 1/0.35, leaked 0.44 uA into the loop's high-impedance
    node, and the error pair (lvt 1/4) needed 0.8 V of VGS, leaving its tail in triode at
    0.10 V (15 uS). Fix: pfet_01v8 1/0.5 there, error pair 2/4 on a 6/1 tail: -3.0 mV.
-20. **pm_cm 58.6 deg at ff_cold** (the wider error pair raised the CM crossover to 17.9 MHz),
+26. **pm_cm 58.6 deg at ff_cold** (the wider error pair raised the CM crossover to 17.9 MHz),
    then **56.7 deg** with the 160/1 output PMOS on XP/XN. Fix: RC 19 kohm / 6.1 pF (zero
    at 1.4 MHz): 63.3..67.3 deg. **pm_bias 43.8 deg at ff_cold** with a 16/1 replica of
    the output PMOS: the replica at 1/20 (8/1) and CD 36 x 36: 75.6..82.4 deg.
-21. **settle and selftest read an unsettled driver at ss_cold** (selftest err 9.1%, settle's
+27. **settle and selftest read an unsettled driver at ss_cold** (selftest err 9.1%, settle's
    step 0.51 V). Cause: the benches' operating point has the sequencer's d_cosim outputs
    at 0, so SELN is low and the inputs open, and it settles in the zero state; with the
    6.1 pF RC the driver needs about 0.9 us to leave it at ss_cold (no precharge: RDY is
    already high). Fix: settle, selftest and offset measure after 2 us; the zero_state
    rows hold the release itself.
-22. **loops reached its operating point only through the transient fallback.** Cause: the
+28. **loops reached its operating point only through the transient fallback.** Cause: the
    unpowered dummy bias's VOCM gate node floated (singular matrix), and without hints
    gmin and source stepping fail. Fix: that node tied, nodesets at the working point, and
    the node voltages printed.
-23. **Cascode 25 mV above Vdsat at ss, 1.62 V, -40 C with res low** (`make crossings`,
+29. **Cascode 25 mV above Vdsat at ss, 1.62 V, -40 C with res low** (`make crossings`,
    headroom row missed there). Cause: RM of 6 units gave the pair's margin at 125 C from
    the cascode's at cold. Fix: RM 5 units: both >= 67 mV at the corners and crossings.
-24. **hd3 -66.6 dBc at ff, 1.62 V, 125 C** (the plan's -70 bar; `signoff sim
+30. **hd3 -66.6 dBc at ff, 1.62 V, 125 C** (the plan's -70 bar; `signoff sim
    sweeps/crossings.toml hd3 --corner ff_hot_lv`, 2026-12-22). Cause, traced with the
    internal nodes saved: the 160/1 output PMOS ran at gm/ID 6.4 (Vdsat 0.29..0.31 V), its
    gds rose from 29 uS at mid swing to 90.5 uS at the top crest, so the second stage's gain
@@ -119,7 +122,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    fell 0.49 -> 0.33 V, the pair's and the injector's currents with it, and the output CM
    was 10.03 mV off after the zero-state release at the crossing (zerostate bench); **the
    pair 56.5 mV above Vdsat** there with RM 5 units (its VDS is 5 VSG/16).
-25. **(Rs + Rin) C_sum 5.1..7.5 ns against the plan's 3..4 ns** (loops bench). Attempts, each
+31. **(Rs + Rin) C_sum 5.1..7.5 ns against the plan's 3..4 ns** (loops bench). Attempts, each
    measured (2026-12-22; signoff/pending, c_sum_budget): (1) the PMOS-led switches sized for
    Ron <= 5%: the core's gate side alone is 2.7..3.3 ns and the switches add 0.24..0.32 pF;
    (2) other devices at the 0.9 V node (scratch operating-point and AC deck, 52 um devices):
@@ -136,7 +139,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    leakage on the reference, and a forward-biased junction if a summing node rises 0.6 V
    above it at start-up); ss_hot still misses at 4.33 ns. The row it guards, settle, keeps
    48% margin or more with the present network.
-26. **Offset: "ss_cold twice tt"** (20 samples: 1.18 mV at tt in CI, about 2.2 mV from the
+32. **Offset: "ss_cold twice tt"** (20 samples: 1.18 mV at tt in CI, about 2.2 mV from the
    SHORT output of the ss_cold mismatch run). Cause: two different draws; the same seed
    draws differently when the instance list differs (the extracted core has 16 fingers a
    side, the schematic two instances), and 20 samples carry about 16% of sampling spread.
@@ -150,7 +153,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    and pm_bias lost 7 deg; not adopted. **Single long tails 66/2, 132/4**: the L = 1 replica
    has a higher Vth, so the tails carried 90..106 uA against 58 uA. Meeting 1.5 mV needs a
    larger pair in the drawn core (90/0.5 a side: 1.39 mV with stacked tails; C_sum +0.12 pF).
-27. **Output CM 7.2 mV low at ff, 1.62 V, 125 C** (`make crossings` with the 320/1 output
+33. **Output CM 7.2 mV low at ff, 1.62 V, 125 C** (`make crossings` with the 320/1 output
    PMOS: loops' cm_err_mv -7.25, no_zero_state 7.27 mV against the project's 10 mV, 2.8 mV
    before). Cause: the error amplifier's 1/1 mirror load balanced where MINJ carries 35 uA;
    the lower VSG lowered I_R and the needed injection to 19.7 uA there, EO sat 155 mV
@@ -163,62 +166,62 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    devices at the edge of saturation). **pm_cm 60.9 deg at ss, 1.62 V, -40 C, res low**:
    the sense CS against the error pair's input capacitance lagged near the 11 MHz
    crossover; CS 14 x 14 (from 7 x 7): 64.2 deg, pm_dm 1..2 deg lower for the load.
-28. **The mismatch record carried a whole signoff report in its run line, and `make
+34. **The mismatch record carried a whole signoff report in its run line, and `make
    mismatch` took twice as long** (2026-12-22). Cause: the run's name holds backticks,
    and the Makefile passed it in double quotes, so the shell ran `signoff run
    sweeps/mismatch.toml` a second time to fill them. Fix: single quotes; the record was
    regenerated from the run's values.
-29. **The sequencer's bench let two likely slips through** (tests/seq_tb.sv, 2026-12-22).
+35. **The sequencer's bench let two likely slips through** (tests/seq_tb.sv, 2026-12-22).
    A DONE that timed out after 64 clocks, and a phase counter not cleared on an abort,
    both passed. Cause: DONE was watched for 20 clocks only, and no phase length was checked
    after an abort. Fix: DONE held and watched for 200 clocks; aborts in each phase, then a
    whole sequence with exact phase lengths, and the same after RDY falls mid-sequence. Both
    slips, tried on a scratch copy of the RTL, now give failures (6 and 2).
-30. **The sequencer's bench could not be judged by the sign-off.** It called `$fatal` when
+36. **The sequencer's bench could not be judged by the sign-off.** It called `$fatal` when
    a count was not 0, so a bench that found failures and one that crashed both ended with
    a non-zero exit, and a crash does not count as catching a fault. Fix: the bench always
    ends after printing failures and unknown_outputs; benches/seq.sh fails only when the
    bench cannot run (missing tool, build error, crash, time-out, a figure not printed);
    `make seq-test` adds --gate to fail on a count other than 0.
-31. **The sequencer's first flow run added 25 hold buffers** (flow/, 2026-12-22; 26 hold
+37. **The sequencer's first flow run added 25 hold buffers** (flow/, 2026-12-22; 26 hold
    endpoints at the clock-tree step). Cause: the SDC's 0.5 ns clock uncertainty applied
    to hold too, where launch and capture are the same edge and jitter drops out. Fix:
    setup uncertainty 0.5 ns, hold 0.05 ns; two hold buffers are left.
-32. **Placement density below the cells' own** (flow/config.mk). A density of 0.35 against
+38. **Placement density below the cells' own** (flow/config.mk). A density of 0.35 against
    the cells' 0.52: the placer overrode it (GPL-0302). Cause: set without working it out
    from the cell area. Fix: the platform's 0.60.
-33. **Hold slack 0.087 ns after routing** (density 0.60, HOLD_SLACK_MARGIN 0.1). Cause: the
+39. **Hold slack 0.087 ns after routing** (density 0.60, HOLD_SLACK_MARGIN 0.1). Cause: the
    flow's single extraction is read at both corners, so the fast corner's lower wire RC
    is not modelled and the flow's margin is all that covers it. Fix: HOLD_SLACK_MARGIN
    0.2 ns, routed hold slack 0.201 ns at the fast corner.
-34. **The model's settling as one pole at the slowest real part, with Rf Cf cascaded, missed
+40. **The model's settling as one pole at the slowest real part, with Rf Cf cascaded, missed
    the transistors** by +28% at ff_cold and -18% at ss_cold (a calculation on the loops and
    settle figures of `make signoff`, 2026-12-22). Cause: (Rs + Rin) C_sum and Rf Cf differ
-   (the plan's C_sum budget is missed, entry 25), so the feedback network's doublet sits
+   (the plan's C_sum budget is missed, entry 31), so the feedback network's doublet sits
    near the crossover: the measured PM holds it, and it moves the closed-loop poles. Fix:
    the model takes the doublet out of the measured fc and PM, closes the loop exactly (a
    cubic: the amplifier's two poles and the network's pole) and takes the step response
    from its poles and residues; the slowest real part is printed beside it
    (tau_slow_model_ns). agree_pct 9.2 / 6.7 / 0.6 / 8.1% at tt / ss_hot / ff_cold / ss_cold.
-35. **Slew then linear came out shorter than linear alone** (27.8 against 30.1 ns in a
+41. **Slew then linear came out shorter than linear alone** (27.8 against 30.1 ns in a
    scratch case at ff_cold). Cause: a response of more than one pole starts with zero
    slope, so a ramp at the slew rate from t = 0 runs ahead of it. Fix: slewing only delays;
    the model's time is never less than the linear one.
-36. **`meas` is refused after a noise analysis** ("measure limited to tran, dc, sp, or
+42. **`meas` is refused after a noise analysis** ("measure limited to tran, dc, sp, or
    ac"), and a one-point `.noise` gives scalars. Fix: separate one-point noise runs for
    the spot densities in benches/model_op.sp.
-37. **The model's operating-point deck named `xbias.*` nodesets under the bias wrapper**,
+43. **The model's operating-point deck named `xbias.*` nodesets under the bias wrapper**,
    which ngspice ignored ("Please check line .nodeset"). Fix: it instantiates bias_core, as
    the loops deck does.
-38. **The model's sequencer deck took 3.5 minutes.** Cause: a 0.2 ns print step over 3 us.
+44. **The model's sequencer deck took 3.5 minutes.** Cause: a 0.2 ns print step over 3 us.
    Fix: a 1 ns step over 700 ns, the current averaged over two clock periods: 26 s.
-39. **The model bench failed in the whole sign-off run once the ipd deck held the routed
+45. **The model bench failed in the whole sign-off run once the ipd deck held the routed
    sequencer's cells** ("unknown subckt ... sky130_fd_sc_hd__fill_8", `make signoff`,
    2026-12-22), and it counted the sequencer's reset current twice. Cause: a command
    bench's netlist carries only the kit cells of its cell list. Fix: the model bench adds
    the kit cells that the netlist lacks to the ipd deck, and takes the power-down current
    from ipd alone.
-40. **A DC path in power-down through the core's starter** (the model bench's ipd at each
+46. **A DC path in power-down through the core's starter** (the model bench's ipd at each
    corner's own temperature, 2026-12-22: 2.92 uA at tt 27 C, 5.42 uA at ff_cold -40 C,
    more than at 125 C; block ammeters in a scratch copy of the ipd deck: the core 2.9 uA
    at tt, 5.4 uA at ff -40 C, 4.1 uA at ff 125 C). Cause: in power-down the sequencer's
@@ -230,7 +233,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    PMOS at VSG = 0 (2.8 uA at ff, 125 C). **Tried and not used**: S_n opened in power-down
    (its gate from NAND(SELN, ENI), the outputs pulled to VDD): 8.89 uA, the S_n switches
    leak more into the 0.9 V inputs with the summing nodes near VDD.
-41. **The plan's noise budget is missed: output 349 / 361 / 341 / 306 uV against 300 uV,
+47. **The plan's noise budget is missed: output 349 / 361 / 341 / 306 uV against 300 uV,
    SNR 58.74 / 58.58 / 58.85 / 59.31 dB against 59 dB** (the model bench, tt / ss_hot /
    ff_cold / ss_cold, 2026-12-22). Cause: the plan set the budget on "Rin/Rf noise
    dominates"; by each device's integrated contribution (scratch .noise decks from the model
@@ -248,14 +251,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    by 18.5% at tt and 37.4% at ff_cold and stops at ss_cold. Not adopted: the
    specification bounds settling and has no SNR row; the plan's SNR target is missed by
    0.16..0.42 dB. Listed in signoff/pending (noise_budget).
-42. **The sequencer's hold buffers drew 1.9 uA in power-down at ss_hot** (model bench's
+48. **The sequencer's hold buffers drew 1.9 uA in power-down at ss_hot** (model bench's
    sequencer deck, 2026-12-22: 1925 nA in reset at ss, 1.62 V, 125 C against 0.94 nA at
    tt). Cause: the flow repaired hold with three dlygate4sd3_1, whose hvt PMOS 0.42/0.5
    the kit's ss model gives 0.64 uA at VGS = 0 at 125 C (3.9 pA at ff, 125 C); the deck's
    reset copy was sound. Fix: the kit's delay cells with that device (dlygate4sd3_1,
    clkdlybuf4s50_1/_2) kept out of the flow (DONT_USE_CELLS): 0.118 uA in power-down at
    ss_hot (model bench), hold slack 0.198 ns.
-43. **The generated results table labelled most of the sign-off's rows "schematic"**
+49. **The generated results table labelled most of the sign-off's rows "schematic"**
    (tools/results_table.py, first cut, 2026-12-23). Cause: it took the source from the
    bench's name, while in signoff/alder_drive.toml the core is a drawn cell, so every
    transistor bench there runs the extracted core. Fix: every alder_drive bench is

@@ -29,7 +29,7 @@ the drawn core, and a pair of 90/0.5 a side (1.39 mV with stacked tails, by the 
 budget) adds about 0.12 pF to C_sum. The tails' term grows at cold with their gm (+24%)
 and RS/2 (+10%); stacking each tail as two 66/1 halves it (1.63 mV at ss_cold) but slowed
 the wake at ff_cold to 560 ns with the 320/1 output PMOS, so it is not used (the design
-failures, 26).
+failures, 32).
 
 The 20-sample figures scatter about this budget by their own sampling spread (about 16%),
 and a seed draws differently when the instance list differs: the CI row's 1.18 mV at tt
