@@ -149,7 +149,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        selftest_mismatch). The offset budget by sensitivity (doc/offset.md) gives 1.71 mV
        at tt and 1.82 mV at ss_cold at the driver's input, the pair alone 1.47 mV: the
        1.5 mV target is not met without a larger pair in the drawn core (design failures,
-       26). Row offset (20 samples at tt in CI; one draw, see doc/offset.md).
+       32). Row offset (20 samples at tt in CI; one draw, see doc/offset.md).
    * - R15
      - Bottom-plate sampling would leave 0.5..0.7 V of differential error on the plates.
      - serious

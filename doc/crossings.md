@@ -47,7 +47,7 @@ Cases that stopped a block or missed a row at a crossing, and what was done (doc
   holds the case here and in signoff/headroom.toml at the four corners.
 - pm_cm was thinnest at ss_cold_res_low (60.9 deg, met by a hair): the sense CS against
   the error pair's input capacitance; CS 14 x 14 gives 64.2 deg there (design failures,
-  27). The least is now 64.0 deg at ff_hot_lv.
+  33). The least is now 64.0 deg at ff_hot_lv.
 - ff_hot_lv, with the 320/1 output PMOS: the output CM sat 7.2 mV low (loops' cm_err_mv
   -7.25 mV; no_zero_state 7.27 and zero_state_release 7.25 mV against the project's 10 mV
   rows). The lower VSG lowered I_R and the injection that the loop needs (19.7 uA), and EO
