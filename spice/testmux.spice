@@ -23,13 +23,15 @@
 * the foot to VREF12: 8 U = 17.0 kohm tt, 70.7 uA a string from VREF12 in test mode only.
 * Taps at 31/48, 36/48, 41/48 of VREF12 (0.775 / 0.900 / 1.025 V at 1.2 V); applied input
 * = T41 - T31 of the two strings = +-0.25 V x VREF12/1.2 V. Six units a slot: 8 U is the
-* largest string whose 31/48 tap Thevenin (1.83 U) fits under the path (2.09 U), and 288
-* units a string put 0.10% sigma on the applied input (seeded Monte Carlo of the testmux).
+* largest string of whole slots whose 31/48 tap Thevenin (1.83 U) fits under the path
+* (2.09 U), and 288 units a string put 0.12% sigma on the applied input.
 *   T41: Thevenin 8 U (41/48)(7/48)  = 0.997 U, series U + U/12: 2.080 U + Ron(select)
 *   T31: Thevenin 8 U (31/48)(17/48) = 1.829 U, series U/4:      2.079 U + Ron(select)
-* Paths centred on the corner spread (scratch DC deck, ideal summing nodes, 2026-12-23):
-* test against normal mode -0.02% tt, -0.72 ss_hot, +0.83 ff_cold, -0.50 ss_cold.
-* Loaded by the path current (28 uA) the taps sit at 0.97 V (T41) and 0.88 V (T31).
+* Each path matches Rs + Rin + Ron within 0.1% at tt; the paths are centred on the corner
+* spread, test against normal gain (selftest bench): 0.02% tt, 0.71 ss_hot, 0.82 ff_cold,
+* 0.49 ss_cold. Loaded by the path current (27 uA) the taps sit at 0.97 V (T41) and 0.88 V
+* (T31). Mismatch, sigma of the test-against-normal gain (seeded, 300 draws, tt): tap paths
+* 0.11%, applied input 0.12%, fbnet's Rin 0.36%.
 *
 * SHORT (R17): both summing nodes from ONE 0.900 V node, tap T36 of the plus-side string,
 * each through its own select (a copy of S_n) and 2 U: the two paths carry equal and
@@ -79,8 +81,8 @@ XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=8 ad=17.4 as=21.75 pd=
 .ends tm_sw
 
 * tap select: pfet_01v8_lvt 480/0.35 (16 x 30 um) in its own n-well tied to the tap (A),
-* which lifts the body effect at the 0.88 V tap: Ron 21 ohm tt, 25 ss_hot, 17 ff_cold,
-* 25 ss_cold at 0.97 V; 25, 29, 21, 34 at 0.88 V (with the well at VDD, 47 at ss_cold).
+* which removes the body effect at the 0.88 V tap: Ron 21 ohm tt, 25 ss_hot, 17 ff_cold,
+* 25 ss_cold at 0.97 V; 25, 29, 21, 34 at 0.88 V (58 at ss_cold with the well at VDD).
 * Its capacitance stays behind the series units and the tap's Thevenin.
 .subckt tm_sel A GB B
 XP A GB B A sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=16 ad=69.6 as=78.3 pd=4.64 ps=65.22
