@@ -5,7 +5,8 @@ alder-drive selftest: the whole driver with the sequencer, normal gain then test
 * at 1.95 us and 2.95 us, after the driver has left the zero state that the operating point
 * finds with the sequencer's outputs at 0), then TEST rises at 3.1 us: SHORT, PLUS, MINUS (64 clocks each
 * of the 10 MHz bench clock), each phase's output read 100 ns before that phase's select
-* falls. Applied input: the strings' open-circuit tap difference, +-0.25 V x VREF12/1.2 V.
+* falls. Applied input: the strings' open-circuit tap difference, +-0.25 V x VREF12/1.2 V,
+* with VREF12 read at the pin in each phase (the bench's 10 ohm source carries both strings).
 .include benches/front.inc
 VDD vdd 0 {vdd}
 VEN en0 0 {vdd}
@@ -13,7 +14,7 @@ VTEST test0 0 pwl(0 0 3.1u 0 3.101u {vdd})
 VTRK trk0 0 {vdd}
 VSP sp0 0 pwl(0 1.025 2u 1.025 2.001u 0.775)
 VSN sn0 0 pwl(0 0.775 2u 0.775 2.001u 1.025)
-.save v(vhalf) v(outp) v(outn) v(xdut.selz) v(xdut.selp) v(xdut.selm) v(done)
+.save v(vhalf) v(vref12) v(outp) v(outn) v(xdut.selz) v(xdut.selp) v(xdut.selm) v(done)
 .control
 tran 0.5n 23.5u
 let vd = v(outp)-v(outn)
@@ -29,10 +30,13 @@ let tm1 = tm-100n
 meas tran vz find vd at=tz1
 meas tran vp find vd at=tp1
 meas tran vm find vd at=tm1
+meas tran vrp find v(vref12) at=tp1
+meas tran vrm find v(vref12) at=tm1
 let g = (vpos-vneg)/0.5
-let vapp = 0.25*1.2/1.2
-let ep = 100*abs(vp-g*vapp)/(g*vapp)
-let em = 100*abs(vm+g*vapp)/(g*vapp)
+let vappp = 0.25*vrp/1.2
+let vappm = 0.25*vrm/1.2
+let ep = 100*abs(vp-g*vappp)/(g*vappp)
+let em = 100*abs(vm+g*vappm)/(g*vappm)
 let err = max(ep, em)
 let zero = 1000*abs(vz)
 echo "gain_normal = $&g"

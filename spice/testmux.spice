@@ -27,9 +27,8 @@
 * (2.09 U), and 288 units a string put 0.12% sigma on the applied input.
 *   T41: Thevenin 8 U (41/48)(7/48)  = 0.997 U, series U + U/12: 2.080 U + Ron(select)
 *   T31: Thevenin 8 U (31/48)(17/48) = 1.829 U, series U/4:      2.079 U + Ron(select)
-* Each path matches Rs + Rin + Ron within 0.1% at tt; the paths are centred on the corner
-* spread, test against normal gain (selftest bench): 0.02% tt, 0.71 ss_hot, 0.82 ff_cold,
-* 0.49 ss_cold. Loaded by the path current (27 uA) the taps sit at 0.97 V (T41) and 0.88 V
+* The paths are centred on the corner spread of Rs against U: test against normal gain
+* 0.08% tt, 0.78 ss_hot, 0.78 ff_cold, 0.59 ss_cold (selftest bench). Loaded by the path current (27 uA) the taps sit at 0.97 V (T41) and 0.88 V
 * (T31). Mismatch, sigma of the test-against-normal gain (seeded, 300 draws, tt): tap paths
 * 0.11%, applied input 0.12%, fbnet's Rin 0.36%.
 *
@@ -80,12 +79,14 @@ XRNM AN41 TAN VSS tm_ser41
 XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=8 ad=17.4 as=21.75 pd=2.32 ps=32.9
 .ends tm_sw
 
-* tap select: pfet_01v8_lvt 480/0.35 (16 x 30 um) in its own n-well tied to the tap (A),
-* which removes the body effect at the 0.88 V tap: Ron 21 ohm tt, 25 ss_hot, 17 ff_cold,
-* 25 ss_cold at 0.97 V; 25, 29, 21, 34 at 0.88 V (58 at ss_cold with the well at VDD).
+* tap select: pfet_01v8_lvt 352/0.35 (16 x 22 um) in its own n-well tied to the tap (A),
+* which removes the body effect at the 0.88 V tap (at 480/0.35 its Ron was 58 ohm at
+* ss_cold with the well at VDD, 34 ohm with it on the tap). Its width sets the last few
+* ohms of the paths: 352 um (Ron about 1.36 x that of 480 um, 21..34 ohm over the corners)
+* centres the test-against-normal gain on the corner spread of the fixed 200 ohm Rs.
 * Its capacitance stays behind the series units and the tap's Thevenin.
 .subckt tm_sel A GB B
-XP A GB B A sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=16 ad=69.6 as=78.3 pd=4.64 ps=65.22
+XP A GB B A sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=16 ad=51.04 as=57.42 pd=4.64 ps=49.22
 .ends tm_sel
 
 * one slot of a string: six parallel U (U/6)

@@ -79,20 +79,36 @@ def test_update_writes_printed_figures_only_where_marked(tmp_path):
 
 def test_area_footprints(tmp_path):
     p = tmp_path / "cell.spice"
-    write(str(p), "* a cell\n"
+    write(str(p), "* a cell\n.subckt cell a b VSS VDD\n"
                   "XM1 d g s b sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1 as=1 pd=1 ps=1\n"
                   "XR1 a b VSS sky130_fd_pr__res_high_po_0p69 l=4\n"
                   "XC1 a b sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n"
-                  "XI1 a VSS VSS VDD VDD y sky130_fd_sc_hd__inv_1\n")
+                  "XI1 a VSS VSS VDD VDD y sky130_fd_sc_hd__inv_1\n.ends cell\n")
     dev, mim, n = area.footprint(str(p), {"sky130_fd_sc_hd__inv_1": 3.7536})
     assert n == 4
     assert mim == pytest.approx(100.0)
     assert dev == pytest.approx(2 * 1.6 * 5.6 + 1.89 * 6.4 + 3.7536)
 
 
+def test_area_counts_each_instance_of_a_subcircuit(tmp_path):
+    p = tmp_path / "cell.spice"
+    write(str(p), ".subckt cell a b VSS\nXU1 a m VSS unit\nXU2 m b VSS unit\n.ends cell\n"
+                  ".subckt unit a b VSS\nXR1 a b VSS sky130_fd_pr__res_high_po_0p69 l=4\n"
+                  "XR2 a b VSS sky130_fd_pr__res_high_po_0p69 l=4\n.ends unit\n")
+    dev, mim, n = area.footprint(str(p), {})
+    assert n == 4
+    assert dev == pytest.approx(4 * 1.89 * 6.4)
+
+
 def test_area_unknown_device_fails(tmp_path):
     p = tmp_path / "cell.spice"
-    write(str(p), "XQ1 c b e sky130_fd_pr__pnp_05v5_W0p68L0p68\n")
+    write(str(p), ".subckt cell c b e\nXQ1 c b e sky130_fd_pr__pnp_05v5_W0p68L0p68\n.ends\n")
+    with pytest.raises(area.AreaError):
+        area.footprint(str(p), {})
+    write(str(p), ".subckt cell a\nXU1 a nowhere\n.ends\n")
+    with pytest.raises(area.AreaError):
+        area.footprint(str(p), {})
+    write(str(p), ".subckt cell a\n.ends\n")
     with pytest.raises(area.AreaError):
         area.footprint(str(p), {})
     write(str(p), "* nothing\n")

@@ -16,6 +16,7 @@ Footprints (um2), from the kit's layout rules as the core's script draws them:
   res_high_po_W  (W + 1.2)(l + 2.4): body, and a head with its contact and spacing at each end
   cap_mim_m3_1   (w + 1.0)(l + 1.0): the plate and its metal-3 enclosure
   kit cells      the LEF's SIZE
+A subcircuit of the same file counts once for each of its instances.
 """
 
 import argparse
@@ -63,32 +64,61 @@ def lef_sizes(pdk_root):
     return sizes
 
 
-def footprint(path, cells):
-    """Device footprints (um2) of one schematic file: (devices but MIM, MIM caps, count)."""
-    total, mim, count = 0.0, 0.0, 0
+def device(model, p, cells, path):
+    """Footprint of one kit device or kit cell: (devices but MIM, MIM caps)."""
+    if "fet_" in model:
+        nf = p.get("nf", 1.0)
+        return nf * (p["l"] + 0.6) * (p["w"] / nf + 0.6), 0.0
+    if "res_high_po_" in model:
+        w = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}[
+            model.rsplit("_", 1)[1]]
+        return (w + 1.2) * (p["l"] + 2.4), 0.0
+    if "cap_mim" in model:
+        return 0.0, (p["w"] + 1.0) * (p["l"] + 1.0)
+    if model in cells:
+        return cells[model], 0.0
+    raise AreaError(f"{path}: no footprint rule for {model}")
+
+
+def footprint(path, cells, top=None):
+    """Device footprints (um2) of one schematic file's top cell, every instance of its own
+    subcircuits counted: (devices but MIM, MIM caps, device count)."""
+    subckts, order, current = {}, [], None
     with open(path, encoding="ascii") as fh:
         for line in fh:
             tok = line.split()
-            if not tok or not tok[0].upper().startswith("X"):
+            if not tok:
                 continue
+            if tok[0].lower() == ".subckt":
+                current = tok[1]
+                subckts[current] = []
+                order.append(current)
+            elif tok[0].lower() == ".ends":
+                current = None
+            elif current is not None and tok[0].upper().startswith("X"):
+                subckts[current].append(tok)
+    top = top or os.path.splitext(os.path.basename(path))[0]
+    if top not in subckts:
+        raise AreaError(f"{path}: no .subckt {top}")
+
+    def walk(name, depth):
+        if depth > 20:
+            raise AreaError(f"{path}: subcircuits nest too deep at {name}")
+        total, mim, count = 0.0, 0.0, 0
+        for tok in subckts[name]:
             model = next((t for t in tok if t.startswith("sky130_")), None)
-            if model is None:
-                continue
-            p = params(tok)
-            if "fet_" in model:
-                nf = p.get("nf", 1.0)
-                total += nf * (p["l"] + 0.6) * (p["w"] / nf + 0.6)
-            elif "res_high_po_" in model:
-                w = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}[
-                    model.rsplit("_", 1)[1]]
-                total += (w + 1.2) * (p["l"] + 2.4)
-            elif "cap_mim" in model:
-                mim += (p["w"] + 1.0) * (p["l"] + 1.0)
-            elif model in cells:
-                total += cells[model]
+            names = [t for t in tok[1:] if "=" not in t]
+            if model is None and names and names[-1] in subckts:
+                t, m, n = walk(names[-1], depth + 1)
+            elif model is None:
+                raise AreaError(f"{path}: {tok[0]} names no kit device or subcircuit of this file")
             else:
-                raise AreaError(f"{path}: no footprint rule for {model}")
-            count += 1
+                t, m = device(model, params(tok), cells, path)
+                n = 1
+            total, mim, count = total + t, mim + m, count + n
+        return total, mim, count
+
+    total, mim, count = walk(top, 0)
     if count == 0:
         raise AreaError(f"{path}: no devices read")
     return total, mim, count
