@@ -1,11 +1,10 @@
 """alder-drive's model: gain error, settling, offset, noise, SNR into the SAR and the
 duty-cycled average current, from figures that ngspice measures at one corner.
 
-The specification, section 3: a Python model of gain error from loop gain, settling as
-single pole plus slew, offset, input noise from .noise (an estimate), SNR into the SAR and
-the average current; the plan, section 3 (Speed, Gain, Noise, Power-down, Budgets) and
-section 4 (the model). numpy only. Units: SI inside (s, Hz, A, F, V, ohm) unless a name
-says otherwise.
+Gain error from the loop gain, settling (the closed loop's poles, then slew), offset,
+noise from .noise (an estimate), SNR into the SAR and the average current when the driver
+is duty-cycled. numpy only. Units: SI inside (s, Hz, A, F, V, ohm) unless a name says
+otherwise.
 """
 
 import math
@@ -106,7 +105,7 @@ def closed_loop(fc, pm_deg, tau_f, tau_in, g0):
         Vo/Vi = -G0 T / (1 + T) / (1 + s tau_f)                        (exact),
               = -G0 a beta0 / ((1 + s tau_p) + a beta0 (1 + s tau_f)).
     With tau_in = tau_f the network's doublet cancels (tau_p = tau_f): the two-pole loop's
-    closed loop times Rf Cf as a real pole outside the loop (the design review, R18); else
+    closed loop times Rf Cf as a real pole outside the loop; else
     tau_in moves the loop's poles, which is where it applies. With a beta0 = wt/(s(1+s/p2)):
         den = s (1 + s/p2) (1 + s tau_p) + wt (1 + s tau_f),   num = wt.
     """
@@ -218,7 +217,7 @@ def settle_linear(num, den, tol=TOL):
 
 
 def settle_slew(num, den, step, slew, tol=TOL):
-    """Slew, then the linear tail (the plan, section 4, the model):
+    """Slew, then the linear tail:
     the output ramps at the slew rate SR until its error falls to where the linear response's
     slope equals SR, then follows the linear response from there.
         t*      the last time with step |y'(t*)| >= SR (no slewing when there is none)
@@ -254,11 +253,10 @@ def settle(fc, pm_deg, tau_f, tau_in, g0, step, slew, tol=TOL):
     """The model's 0.1% settling of a differential output step: the exact step response of
     the closed loop above (its three poles by residues), then slew. Every pole enters with
     its own weight: Rf Cf weighs little where it is under a fifth of the loop's time constant
-    (1/(slowest real part), tau_slow; the design review, R18) and much where it is not, so no
-    threshold is applied. A single pole at the slowest real part alone (with Rf Cf cascaded),
-    on the loops and settle figures of the sign-off run of 2026-12-22, missed the transistors
-    by +28% at ff_cold and -18% at ss_cold, where tau_in and tau_f differ: the network's
-    doublet sits at the crossover and moves the loop's poles. Returns a dict of the figures."""
+    (1/(slowest real part), tau_slow) and much where it is not, so no threshold is applied.
+    A single pole at the slowest real part (with Rf Cf cascaded) does not serve where tau_in
+    and tau_f differ: the network's doublet then sits at the crossover and moves the loop's
+    poles. Returns a dict of the figures."""
     num, den, poles = closed_loop(fc, pm_deg, tau_f, tau_in, g0)
     t, t_slew = settle_slew(num, den, step, slew, tol)
     return {"t_settle": t, "t_slew": t_slew, "t_linear": settle_linear(num, den, tol),
@@ -270,7 +268,7 @@ def settle(fc, pm_deg, tau_f, tau_in, g0, step, slew, tol=TOL):
 def offset_pair_sigma(a_vt, wl_side, noise_over_signal):
     """Input-referred offset sigma from the pair alone (Pelgrom): the pair's difference
     sqrt(2) A_vt / sqrt(W L) at VGP/VGN, times the noise gain over the signal gain
-    (3/2 with beta = 1/3: the plan, section 3, Offset). a_vt in V.um, wl in um2."""
+    (3/2 with beta = 1/3). a_vt in V.um, wl in um2."""
     _positive(a_vt=a_vt, wl_side=wl_side, noise_over_signal=noise_over_signal)
     return noise_over_signal * math.sqrt(2.0) * a_vt / math.sqrt(wl_side)
 

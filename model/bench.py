@@ -42,12 +42,12 @@ RATES = (1e6, 100e3, 10e3, 1e3)              # conversion rates for the average 
 STEP = 1.0                                   # settle bench: 1.0 V differential output step
 SETTLE_ARGS = ["--edges", "2000e-9,2400e-9", "--window", "400e-9", "--expect", "1.0"]
 # SNR into the SAR: a 1.2 Vpp differential sine, against a 10-bit converter whose full
-# scale is that same 1.2 Vpp differential (the plan, section 3, Noise), and kT/C of the
-# 2 pF a side that the op deck measures.
+# scale is that same 1.2 Vpp differential, and kT/C of the 2 pF a side that the op deck
+# measures.
 SIGNAL_PP = 1.2
 FULL_SCALE_PP = 1.2
 BITS = 10
-A_VT = 5.46e-3                               # V um, nfet_01v8_lvt (the plan, section 3, Offset)
+A_VT = 5.46e-3                               # V um, nfet_01v8_lvt (Pelgrom's A_VT)
 NOISE_OVER_SIGNAL = 1.5                      # noise gain 3 over signal gain 2
 
 LOOPS = ["fc_dm_hz", "pm_dm_deg", "t_dm_10k_db", "tau_in_ns", "tau_f_ns", "rf_kohm",
