@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
-"""core: the drawn gain stage of alder-drive (spice/core.spice), sky130A, gdstk.
+"""core: the drawn gain stage of alder-drive (the cell core's schematic), sky130A, gdstk.
 
-Writes build/layout/core.gds (top cell "core"). The plan, section 5: the input pair
-cross-quaded in two rows ABBA / BAAB with dummies, the cascodes above it, the degeneration
-halves RS and the loads RL interdigitated with dummies, the two CC side by side (bottom
-plate, met3, on the output; top plate, met4, to RZ), RZ, the starter, a substrate tap ring.
+Writes build/layout/core.gds (top cell "core"): the input pair cross-quaded in two rows
+ABBA / BAAB with dummies, the cascodes above it, the degeneration halves RS and the loads
+RL interdigitated with dummies (RL in two mirrored rows, one parallel string a side in
+each), the two CC side by side (bottom plate, met3, on the output; top plate, met4, to RZ),
+RZ, the starter, a substrate tap ring.
 
 Every device is drawn here: MOS fingers with their contacts, res_high_po_1p41 units with
 the kit generator's head geometry (two 0.19 x 2.0 licon slots a head), cap_mim_m3_1 as
 capm over a met3 plate with a via3 array to a met4 top plate. Wiring is by hand: each
 device row has its own bands of met2 tracks (one a net), met1 stubs drop onto them, and
-met3 straps at fixed columns join the bands of one net. Sizes follow spice/core.spice;
-CC and RZ are set below and are redrawn from these values.
+met3 straps at fixed columns join the bands of one net. Sizes follow the schematic; CC and
+RZ are set below and are redrawn from these values.
 """
 import os
 import sys
@@ -19,14 +20,15 @@ import sys
 import gdstk
 
 # ---- sizes that may change (redrawn from these) ----
-CC_W, CC_L = 21.0, 21.0   # cap_mim_m3_1 w, l (um): XCC1, XCC2
-RZ_L = 4.0                # res_high_po_1p41 unit length (um) of the nulling resistor
-RZ_N = 2                  # RZ units in series a side (XRZ1, XRZ1B)
+CC_W, CC_L = 34.0, 34.0   # cap_mim_m3_1 w, l (um): XCC1, XCC2
+RZ_L = 3.0                # res_high_po_1p41 unit length (um) of the nulling resistor
+RZ_N = 1                  # RZ units in series a side (XRZ1, XRZ2)
 
-# ---- sizes fixed by spice/core.spice ----
-PAIR_WF, PAIR_L, PAIR_NF = 7.5, 0.5, 4   # 8 units of 4 x 7.5 um: 2 x 2 instances of 60 um
-CAS_WF, CAS_L, CAS_NF = 5.0, 0.5, 2      # XMC1, XMC2: w=10 nf=2
-RS_L, RL_L = 4.0, 16.0                   # res_high_po_1p41 units
+# ---- sizes fixed by the schematic ----
+PAIR_WF, PAIR_L, PAIR_NF = 10.0, 0.5, 8  # 8 units of 8 x 10 um: 2 x 2 instances of 160 um
+CAS_WF, CAS_L, CAS_NF = 5.0, 0.5, 4      # XMC1, XMC2: w=20 nf=4
+RS_L, RL_L = 1.0, 16.0                   # res_high_po_1p41 units
+RS_N = 6                                 # RS units in parallel a half (XRS1..XRS1F)
 
 LAY = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
            li=(67, 20), mcon=(67, 44), met1=(68, 20), via1=(68, 44), met2=(69, 20),
@@ -230,14 +232,15 @@ def build():
     xmid = (XL + pair_x1) / 2
     col_r = pair_x1 + 2.0     # right edge of the left column, before the middle tap strip
 
-    # -- RS row (bottom): D A B B A D, A = SP-CMI (XRS1, XRS1B), B = CMI-SN (XRS2, XRS2B)
+    # -- RS row (bottom): D (A B B A) x RS_N/2 D, A = SP-CMI (XRS1..), B = CMI-SN (XRS2..),
+    # CMI on the bottom heads, the top heads to the SP and SN tracks
     y = 2.0
-    n_rs = 6
+    rs_side = ["D"] + ["A", "B", "B", "A"] * (RS_N // 2) + ["D"]
+    n_rs = len(rs_side)
     rs_x0 = xmid - (n_rs * RES_W + (n_rs - 1) * 1.0) / 2
     rs_xs, (rs_hb, rs_ht), rs_y1 = res_row(rs_x0, y, RS_L, n_rs)
-    rs_side = ["D", "A", "B", "B", "A", "D"]
-    rect("met1", rs_xs[1] - 0.655, rs_hb - 0.6, rs_xs[4] + 0.655, rs_hb + 0.6)   # CMI
-    label("CMI", "met1", (rs_xs[2] + rs_xs[3]) / 2, rs_hb)
+    rect("met1", rs_xs[1] - 0.655, rs_hb - 0.6, rs_xs[-2] + 0.655, rs_hb + 0.6)   # CMI
+    label("CMI", "met1", (rs_xs[n_rs // 2 - 1] + rs_xs[n_rs // 2]) / 2, rs_hb)
     t_rs = band(["SP", "SN"], rs_y1 + 0.8)
     for xr, s in zip(rs_xs, rs_side):
         if s == "D":
@@ -246,7 +249,7 @@ def build():
         vwire("met1", xr, rs_ht, ty, 0.4)
         via(xr, ty, "met1", "met2")
     for k in ("SP", "SN"):
-        track(t_rs[k], rs_xs[1] - 0.4, rs_xs[4] + 0.4)
+        track(t_rs[k], rs_xs[1] - 0.4, rs_xs[-2] + 0.4)
     dummies_res = [(rs_xs[0], y, rs_y1), (rs_xs[-1], y, rs_y1)]
 
     # -- pair row 1 (flipped: gates and drains below, sources above): D A B B A D
@@ -276,6 +279,12 @@ def build():
         for t in (tg, ts):
             for n, ty in t.items():
                 track(ty, xs_units[0] - 0.3, xs_units[-1] + PAIR_UW + 0.3)
+    # substrate tap across the column between the two pair rows, from the ring to the
+    # middle strip (latch-up: every n-diffusion within 15 um of a tap)
+    y_tap = (t1_hi["SN"] + t2_lo["SP"]) / 2
+    tap_rect(0.6, y_tap - 0.3, col_r, y_tap + 0.3)
+    for lay in ("li", "met1"):                         # joined to the ring and the strip
+        rect(lay, 0.04, y_tap - 0.26, col_r + 0.56, y_tap + 0.26)
     # dummies at the row ends (all terminals on VSS, tied to the ring or the middle strip)
     dums = []
     for yr, flip in ((y_r1, True), (y_r2, False)):
@@ -292,6 +301,10 @@ def build():
     # -- cascodes above: D C1 C2 D (C1: XP, VCAS, DP)
     CAS_UW = CAS_NF * CAS_L + (CAS_NF + 1) * SD
     tc_lo = band(["DP", "DN"], t2_hi["DP"] + 2.0)
+    y_tap2 = (t2_hi["DP"] + tc_lo["DP"]) / 2          # a second tap, under the cascodes
+    tap_rect(0.6, y_tap2 - 0.3, col_r, y_tap2 + 0.3)
+    for lay in ("li", "met1"):                         # joined to the ring and the strip
+        rect(lay, 0.04, y_tap2 - 0.26, col_r + 0.56, y_tap2 + 0.26)
     y_c = tc_lo["DN"] + 0.9
     xc = [xmid - GAP / 2 - CAS_UW - GAP - DUM_UW, xmid - GAP / 2 - CAS_UW, xmid + GAP / 2,
           xmid + GAP / 2 + CAS_UW + GAP]
@@ -330,32 +343,40 @@ def build():
     for n in ("SP", "SN", "VGP", "VGN"):
         label(n, "met3", sx[n], (t1_hi["SN"] + t2_lo["SN"]) / 2)
 
-    # -- RL row on top: D A B B A A B B A D (A = XP side), VDD and the outputs on top
-    y_rl = tc_hi["XN"] + 2.4
+    # -- RL: two rows D A B B A A B B A D (A = XP side), each one parallel string of four
+    # units a side; row 2 is row 1 mirrored about the VDD track between them, so both rows
+    # have VDD and the outputs on their near heads and their links on the far ones
     n_rl = 10
     rl_x0 = xmid - (n_rl * RES_W + (n_rl - 1) * 1.0) / 2
+    y_rl = tc_hi["XN"] + 2.4
     rl_xs, (rl_hb, rl_ht), rl_y1 = res_row(rl_x0, y_rl, RL_L, n_rl)
-    # bottom links: A 1-4 and 5-8 on met2; B 2-3 and 6-7 by met1 jumpers
-    for a, b in ((1, 4), (5, 8)):
-        for c in (a, b):
-            via(rl_xs[c], rl_hb, "met1", "met2")
-        track(rl_hb, rl_xs[a], rl_xs[b])
-    for a, b in ((2, 3), (6, 7)):
-        hwire("met1", rl_xs[a], rl_xs[b], rl_hb, 1.2)
-    # top: VDD on 1, 2 (jumper), A link 4-5 (jumper), B link 3-6 (met2), XP on 8, XN on 7
-    hwire("met1", rl_xs[1], rl_xs[2], rl_ht, 1.2)
-    hwire("met1", rl_xs[4], rl_xs[5], rl_ht, 1.2)
-    for c in (3, 6):
-        via(rl_xs[c], rl_ht, "met1", "met2")
-    track(rl_ht, rl_xs[3], rl_xs[6])
     y_vdd = rl_y1 + 1.2
-    vwire("met1", rl_xs[2], rl_ht, y_vdd, 0.4)
+    y_rl2 = y_vdd + 1.2
+    _, (rl2_hb, rl2_ht), rl2_y1 = res_row(rl_x0, y_rl2, RL_L, n_rl)
+    for near, far in ((rl_ht, rl_hb), (rl2_hb, rl2_ht)):
+        # far heads: A links 1-4 and 5-8 on met2; B links 2-3 and 6-7 by met1 jumpers
+        for a, b in ((1, 4), (5, 8)):
+            for c in (a, b):
+                via(rl_xs[c], far, "met1", "met2")
+            track(far, rl_xs[a], rl_xs[b])
+        for a, b in ((2, 3), (6, 7)):
+            hwire("met1", rl_xs[a], rl_xs[b], far, 1.2)
+        # near heads: VDD on 1, 2 (jumper), A link 4-5 (jumper), B link 3-6 (met2),
+        # XP on 8, XN on 7
+        hwire("met1", rl_xs[1], rl_xs[2], near, 1.2)
+        hwire("met1", rl_xs[4], rl_xs[5], near, 1.2)
+        for c in (3, 6):
+            via(rl_xs[c], near, "met1", "met2")
+        track(near, rl_xs[3], rl_xs[6])
+        vwire("met1", rl_xs[2], min(near, y_vdd), max(near, y_vdd), 0.4)
+        for c in (8, 7):
+            via(rl_xs[c], near, "met1", "met3")
     via(rl_xs[2], y_vdd, "met1", "met2")
     for c, n in ((8, "XP"), (7, "XN")):
-        via(rl_xs[c], rl_ht, "met1", "met3")
-        vwire("met3", rl_xs[c], tc_hi[n] - 0.25, rl_ht + 0.25, 0.5)
+        vwire("met3", rl_xs[c], tc_hi[n] - 0.25, rl2_hb + 0.25, 0.5)
         via(rl_xs[c], tc_hi[n], "met2", "met3")
-    dummies_res += [(rl_xs[0], y_rl, rl_y1), (rl_xs[-1], y_rl, rl_y1)]
+    dummies_res += [(rl_xs[0], y_rl, rl_y1), (rl_xs[-1], y_rl, rl_y1),
+                    (rl_xs[0], y_rl2, rl2_y1), (rl_xs[-1], y_rl2, rl2_y1)]
 
     # ================= middle tap strip and right column =================
     xm0 = col_r
@@ -452,7 +473,7 @@ def build():
     track(t_up["VDD"], xt, x_vdd + 0.3)
 
     # ================= substrate tap ring, middle strip, dummies =================
-    y_top = y_vdd + 1.5
+    y_top = rl2_y1 + 1.5
     X0, Y0, X1, Y1 = 0.0, 0.0, x_ring_r, y_top
     RW = 0.6
     tap_rect(X0, Y0, X1 + RW, Y0 + RW)

@@ -8,19 +8,16 @@
 * replica tail XMR (cascoded by XMRC); a 1/40 output PMOS XMPR (gate RR) carries the
 * replica sink current XMSK + XMSG (1/40 of the output sinks, built like IBO below); the
 * sink node SD, filtered by CD, drives the tail gate line GT through XME, so the loop
-* settles where I_R RL = VSG(XMPR): the pair carries I_R and the tails, mirrored 33:24
-* from XMR on their own diode leg XMDT (review R9), carry 1.375 I_R; cmfb's injector takes
-* the rest (24..26% of the tail, loops bench, four corners).
+* settles where I_R RL = VSG(XMPR). The core's loads are RL/2, so its pair carries 2 I_R;
+* the tails, mirrored 66:24 from XMR on their own diode leg XMDT (review R9), carry
+* 2.75 I_R, and cmfb's injector takes the rest (about 27% of the tail).
 * From the tail line (so they follow I_R): the VCAS stack, IBO's servo part and IPC, the
 * sink of cmfb's wake precharge.
 * RDY: the start-up sense X (low once the reference runs) NOR ENB, a kit cell.
 * Power-down (EN low): every mirror gate to its rail, SD to VDD, VCAS and the tail line to
 * VSS.
-* Operating point at tt, 27 C, in the whole driver (a transient of 2 us, EN high, inputs at
-* 0.9 V; signoff sim, 2026-12-22, with VCAS on CMI and the 50/0.5 output PMOS, not
-* re-measured since): I_R 42.6 uA, tails 57.8 uA, IBO 19.4 uA (output sinks 229 uA a side),
-* VSG(XMPR) 0.67 V. The 320/1 output PMOS lowers VSG and with it I_R, the tails and IBO
-* (output sinks 218 uA a side at tt, 190 uA at ss_cold, headroom deck, 2026-12-22).
+* Operating point, tt, 27 C, whole driver: I_R 38.7 uA, tails 105 uA, injection 56 uA,
+* VSG(XMPR) 0.61 V.
 .subckt bias_core VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY EN ENB SD SG
 * reference
 XM1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
@@ -37,29 +34,20 @@ XM4 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17
 * ss_hot once the sinks were out of triode (56 mV margin).
 XMIBO IBO VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMIBC IBC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* VCAS referred to the pair's source (the plan, section 3 "Headroom at ss_cold"; review R11,
-* R19) through a static replica of it: XMRS, the pair's device (nfet_01v8_lvt, L = 0.5, two
-* 7.5 um fingers like the pair's) at the pair's current density (15/0.5 at I_R/8 against
-* 120/0.5 at I_R), follows VOCM (the input and output CM, 0.9 V, where the summing nodes sit)
-* to RSN = VOCM - VGS(pair), the pair's source potential, body effect and temperature
-* included. On it: RM (6 load units, 1.5 RL) and XMCD, the cascode's device at its density
-* (2.5/0.5 at I_K = I_R/4 against 10/0.5 at I_R), diode-connected above RM so its body bias
-* matches the cascode's: VCAS = RSN + I_K RM + VGS(XMCD), and the pair keeps VDS = I_K RM
-* = 6 VSG(XMPR)/16. The pair's and the cascode's margins share it. With the 160/1 output
-* PMOS, 4 units left the pair 43 mV above Vdsat at ff, 1.62 V, 125 C, 6 units left the
-* cascode 25 mV at ss, 1.62 V, -40 C with res low, and 5 units kept both >= 67 mV. The
-* 320/1 PMOS lowers VSG (0.49 -> 0.39 V at ff, 1.62 V, 125 C) and with it the pair's VDS,
-* and gives the cascode that much more room: with 6 units the least margins are 85.6 mV
-* at ff, 1.62 V, 125 C (the sink cascode; the pair 94 mV) and 118.6 mV at ss, 1.62 V,
-* -40 C with res low (the cascode) (headroom bench, 2026-12-22). I_K comes from the tail
-* line: XMKN (6/1 against the tails' 33/1, 0.25 I_R) feeds the PMOS mirror XMKP/XMKS
-* (pfet_01v8: an lvt mirror leaked 0.19 uA at ff, 125 C in power-down), which sources I_K
-* into the stack; XMKR (9/1, 0.375 I_R) returns I_K and the replica's I_R/8 out of RSN, the
-* node they enter (review R19). Referring VCAS to CMI itself made the stack follow CMI's
-* moves during a step into the cascode gates and the servo's replica cascode: the CM loop
-* carried them out with its slow RC (settle at ss_hot 149 ns, 111 ns before), and a
-* capacitor on VCAS cost pm_cm 3..8 deg; the replica sees only VOCM. The replica's VDS
-* (about 1.3 V against the pair's 0.2 V) lowers its VGS by DIBL, a few mV more margin.
+* VCAS referred to the pair's source (review R11, R19) through a static replica of it:
+* XMRS, the pair's device (nfet_01v8_lvt, L = 0.5, two 10 um fingers like the pair's) at
+* the pair's current density (20/0.5 at I_R/8 against 320/0.5 at 2 I_R), follows VOCM (the
+* input and output CM, 0.9 V, where the summing nodes sit) to RSN = VOCM - VGS(pair), the
+* pair's source potential, body effect and temperature included. On it: RM (6 load units,
+* 1.5 RL) and XMCD, the cascode's device at its density (2.5/0.5 at I_K = I_R/4 against
+* 20/0.5 at 2 I_R), diode-connected above RM so its body bias matches the cascode's:
+* VCAS = RSN + I_K RM + VGS(XMCD), and the pair keeps VDS = I_K RM = 6 VSG(XMPR)/16; the
+* pair's and the cascode's margins share it (6 units: both >= 85 mV at the crossings of
+* the HD3 swing). I_K comes from the tail line: XMKN (6/1 against XMR's 24/1, 0.25 I_R)
+* feeds the PMOS mirror XMKP/XMKS (pfet_01v8: an lvt mirror leaks 0.19 uA at ff, 125 C in
+* power-down), which sources I_K into the stack; XMKR (9/1, 0.375 I_R) returns I_K and
+* the replica's I_R/8 out of RSN, the node they enter (review R19). The replica sees only
+* VOCM, never CMI, whose moves during a step would reach the cascode gates.
 * XMKO (10/1 against XMKP's 12/1) is IBO's servo part.
 XMKN PK GT VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 XMKP PK PK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
@@ -72,25 +60,28 @@ XRM3 RM2 RM3 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM4 RM3 RM4 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM5 RM4 RM5 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRM6 RM5 RSN VSS sky130_fd_pr__res_high_po_1p41 l=16
-XMRS VDD VOCM RSN VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
+XMRS VDD VOCM RSN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 XMKR RSN GT VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74
 * servo: XMRC's gate on VCAS keeps the replica tail's VDS near the tails'. XMDT (24/1) loads
-* XME with I_R so that the tail line's pole (its ~1 pF of gates over gm(XMDT)) stays
-* well above the servo's crossover (pm_bias 65..75 deg; with 12/1 it was 57 deg at ff_cold).
+* XME with I_R so that the tail line's pole (its ~1.6 pF of gates over gm(XMDT)) stays
+* well above the servo's crossover (pm_bias >= 60 deg at every corner).
+* Tails XMTP/XMTN 66/1 (2.75 I_R, 105 uA tt): L = 1 and XMR's density keep their Vdsat
+* near 0.11 V under the pair's source (0.37 V tt); their noise and mismatch current reach
+* the input only through RS/2 (v = i RS/2).
 XRL1 VDD RL1 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_1p41 l=16
 XRL4 RL3 RR VSS sky130_fd_pr__res_high_po_1p41 l=16
 XMRC RR VCAS RD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMR RD GT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-XMTP SP GT VSS VSS sky130_fd_pr__nfet_01v8 w=33 l=1 nf=11 ad=9.57 as=9.57 pd=72.38 ps=72.38
-XMTN SN GT VSS VSS sky130_fd_pr__nfet_01v8 w=33 l=1 nf=11 ad=9.57 as=9.57 pd=72.38 ps=72.38
+XMTP SP GT VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=1 nf=22 ad=19.14 as=19.14 pd=138.38 ps=138.38
+XMTN SN GT VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=1 nf=22 ad=19.14 as=19.14 pd=138.38 ps=138.38
 XMDT GT GT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 XMPR SD RR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* IPC: cmfb's wake precharge sink, 1.25 I_R (30/1 against the tails' 33/1 at 1.375 I_R)
-* into a replica of twice the injector: twice the injection the loops bench measures (0.65
-* I_R) less the replica's lower VSD; it carries current only while cmfb's PRE is high.
-XMPC IPC GT VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
+* IPC: cmfb's wake precharge sink, 2.5 I_R (60/1 against XMR's 24/1) into a replica of
+* twice the injector: twice the injection (about 1.45 I_R) less the replica's lower VSD;
+* it carries current only while cmfb's PRE is high.
+XMPC IPC GT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=20 ad=17.4 as=17.4 pd=125.8 ps=125.8
 * Replica sink: XMSK 1.75/1 (0.29 I_ref) + XMSG 1.5/1 (0.0625 I_R), 1/40 of the output sinks
 * (11.6 x IBO, the sinks' VDS below the diode's), for XMPR at 1/40 of the 320/1 output PMOS
 * (the same density, the same VSG); XMSG's positive path is 8% of the loop's. At half the

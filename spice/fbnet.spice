@@ -1,4 +1,6 @@
-* fbnet: feedback network of alder-drive (the plan, section 1 "Gain").
+* fbnet: feedback network of alder-drive.
+* Ports: VDD VSS; INP INN inputs; RIP RIN to the normal switches S_n; VGP VGN summing
+* nodes; OUTP OUTN outputs.
 * Rin from each input to the normal switch S_n (in testmux) and Rf from each output,
 * crossed (OUTP -> VGN, OUTN -> VGP), ending in an always-on replica switch RSW at the
 * summing node. Every resistor is one unit, res_high_po_1p41 l=8 (2.12 kohm tt), since the
@@ -31,10 +33,13 @@ XRFBP0 RFB4 RFBE VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRFBP1 RFB4 RFBE VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRFBP2 RFB4 RFBE VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRFBP3 RFB4 RFBE VSS sky130_fd_pr__res_high_po_1p41 l=8
-* Cf across each Rf: Rf Cf = (Rs + Rin + Ron) C_sum cancels the summing-node pole
-* (the design review, R5, R18); the loops bench prints C_sum, tau_in and tau_f.
-XCF1 RFAE OUTN sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XCF2 RFBE OUTP sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+* Cf across each Rf: Rf Cf = (Rs + Rin + Ron) C_sum cancels the summing-node pole, and
+* Rf Cf is then a real closed-loop pole outside the loop. C_sum is about 1.6 pF tt, most of
+* it the pair's gates, which do not follow the cap corner: Cf 19.5 x 19.5 um (0.73 pF tt)
+* puts Rf Cf within -19% (ff_cold) .. +13% (ss_cold) of (Rs + Rin + Ron) C_sum. A smaller
+* Cf lets the lag at ff_cold ring after slewing; a larger one slows the ss corners.
+XCF1 RFAE OUTN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+XCF2 RFBE OUTP sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 * Replica switches RSW, always on: half of S_n (pfet_01v8_lvt 120/0.35, 8 x 15 um) in
 * 4 fingers of the same 15 um, gate at VSS, well at VDD.
 XRSW1 RFAE VSS VGP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.74
