@@ -77,20 +77,17 @@ XMR RD GT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64
 XMTP SP GT VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=1 nf=22 ad=19.14 as=19.14 pd=138.38 ps=138.38
 XMTN SN GT VSS VSS sky130_fd_pr__nfet_01v8 w=66 l=1 nf=22 ad=19.14 as=19.14 pd=138.38 ps=138.38
 XMDT GT GT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-XMPR SD RR HR VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Replica header: one 4 um finger of outstage's header (80 fingers, both sides), at 1/80
-* of its current, so XMPR's source sits as far below VDD as the output PMOS's.
-XMHR HR ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR SD RR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * IPC: cmfb's wake precharge sink, 2.5 I_R (60/1 against XMR's 24/1) into a replica of
 * twice the injector: twice the injection (about 1.45 I_R) less the replica's lower VSD;
 * it carries current only while cmfb's PRE is high.
 XMPC IPC GT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=20 ad=17.4 as=17.4 pd=125.8 ps=125.8
-* Replica sink: XMSK 1.85/1 (0.31 I_ref) + XMSG 1.5/1 (0.0625 I_R), 1/40 of the output sinks
-* (12.2 x IBO, the sinks' VDS below the diode's), for XMPR at 1/40 of the 640/1 output PMOS
+* Replica sink: XMSK 1.75/1 (0.29 I_ref) + XMSG 1.5/1 (0.0625 I_R), 1/40 of the output sinks
+* (11.6 x IBO, the sinks' VDS below the diode's), for XMPR at 1/40 of the 320/1 output PMOS
 * (the same density, the same VSG); XMSG's positive path is 8% of the loop's. At half the
 * current the servo crosses lower: pm_bias 82.8..86.2 deg (loops bench, tt, ss_hot,
 * ff_cold and ff, 1.62 V, 125 C, 2026-12-22).
-XMSK SD VN VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=1 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+XMSK SD VN VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 XMSG SD GT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XME GT SG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 * CD (cap_mim 36 x 36, 2.6 pF): the servo's dominant pole at SD (30 x 30 left pm_bias
