@@ -12,10 +12,11 @@ alder-drive loops: phase margins of the differential, common-mode and bias servo
 * Sign convention: T is the return ratio, positive at low frequency for negative feedback;
 * so it reads for the differential and bias loops. The CM loop is broken at the injector's
 * drain, a current source, where the voltage injection is ill-conditioned: at 1 kHz Tv
-* comes out near 180 deg and Ti near 0 deg, and T takes the sign of the larger (180 deg at
-* tt, ff_cold and ss_cold, 0 deg at ss_hot), so t_cm_1k_db is not a loop gain. Near the
-* crossover (tt: |Tv| 48 dB where |Ti| is 0 dB) T follows Ti, the current return ratio,
-* so pm_cm reads that loop's margin. The direct check is the closed-loop step printed beside it:
+* comes out near 180 deg and Ti near 0 deg, and T takes the sign of the larger, which
+* differs from corner to corner (so t_cm_1k_db is not a loop gain). Near the crossover
+* |Tv| stays far above |Ti| (48 dB where |Ti| is 0 dB, checked at tt) and T follows Ti,
+* the current return ratio, so pm_cm reads that loop's margin. The direct check is the
+* closed-loop step printed beside it:
 * cm_step_overshoot_pct, the output CM's overshoot for a 10 mV VOCM step through 200 ohm
 * (cm_step_mv its final step, which should be 10).
 * Also printed: DC loop gains, the injector's share of the tail current, output CM error,

@@ -187,6 +187,97 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - The stack's current enters and leaves the replica's own node (R11); nothing enters
        the tails or CMI.
      - Row offset; loops inj_share_pct.
+   * - R20
+     - Every corner: the CM loop gain's phase sits at 180 deg from low frequencies up, so
+       pm_cm is read against a sign that the loops bench never stated.
+     - minor
+     - The bench states the convention: T is the return ratio, positive at low frequency
+       for negative feedback. At the CM break (the injector's drain, a current source) the
+       voltage injection is ill-conditioned: at 1 kHz Tv comes out near 180 deg and Ti
+       near 0 deg, and T takes the sign of the larger, which differs from corner to
+       corner; near the crossover T follows Ti (\|Tv\| 48 dB where \|Ti\| is 0 dB,
+       checked at tt), so pm_cm reads the loop's margin. The closed-loop step is printed
+       beside it: a 10 mV VOCM step through 200 ohm overshoots by 7.8 (tt), 9.3 (ss_hot),
+       7.1 (ff_cold) and 7.6% (ss_cold) (``make signoff``, 2026-12-23).
+     - loops at every corner prints cm_step_overshoot_pct and cm_step_mv beside pm_cm; the
+       datasheet's printed figures carry it.
+   * - R21
+     - ss_cold, 20 fixed-seed samples: the self-test's gain error reached 2.80%, 4 of 20
+       samples over 2%, with every locked row met on the nominal circuit.
+     - serious
+     - R26's budget: the input offset from 2.04 to 0.95 mV sigma (pair 320/0.5 a side at
+       twice the current, tails 66/1, RS/2 85 ohm; the core redrawn), the strings and tap
+       paths rebuilt in fbnet's unit U (their mismatch terms 0.11% and 0.12% sigma), the
+       tap selects centred on the corner spread. The systematic part stays 0.78% at worst
+       (R26).
+     - Rows selftest_gain_mc and selftest_zero_mc, 20 samples at tt and ss_cold in
+       ``make signoff`` (2026-12-23): every sample within 2% (worst 1.74%, ss_cold) and
+       10 mV (worst 4.53 mV, tt); ``make mismatch`` (doc/mismatch.md).
+   * - R22
+     - A new clone: ``make`` built only the RTL, and ``signoff sim`` then failed for want of
+       the core's GDS; the README opened with a file list and carried two results tables.
+     - serious
+     - ``make`` (all) builds the RTL and the drawn core. The README opens with what the IP
+       is, its block diagram and one results table that names its run; the printed figures
+       go to the datasheet alone, the flow's notes to doc/flow.md.
+     - .ci/run in a fresh clone with HOME empty (``make test`` builds through ``make``);
+       tests/test_reports.py covers the split of the two tables.
+   * - R23
+     - Wake at ss_cold and ff_cold: the differential output passes its final value by 30 to
+       40% before it settles (37.0% ss_cold, 29.6% ff_cold, 12.8% tt, 0.5% ss_hot; wake
+       bench, 2026-12-23, before this issue's circuit changes).
+     - minor
+     - Cause, from the wake bench's nodes at ss_cold: in power-down XP and XN sit at VDD
+       (the output PMOS off) and the outputs at the input's level through the network.
+       At EN the sinks come on at once while the first stage pulls XP and XN 0.8 V down to
+       their operating point, which CC carries into the outputs: the output CM falls to
+       0.44 V within 40 ns, one output to 0.09 V (its sink and cascode out of saturation),
+       and the differential loop, with one side clipped and the CM loop's slow state still
+       empty, overshoots to 0.69 V against 0.50 V before the CM recovers. Not mended: a
+       mend changes the power-down state of XP/XN or the order in which the sinks and the
+       output PMOS start (design failures, 57). With this issue's core the overshoot is
+       4.1 (tt), 0.6 (ss_hot), 21.4 (ff_cold) and 18.3% (ss_cold) (``make signoff``,
+       2026-12-23).
+     - wake prints overshoot_pct at every corner; row wake (1 us) holds it.
+   * - R24
+     - GSEL = 1 with today's CC, RZ and Cf: pm_dm about 59.2 deg tt, 54.5 deg ff_cold
+       (the model's loop equations); a capacitor across Rin1 makes it worse.
+     - serious
+     - Not built yet: the gain-1 range (GSEL) comes with the modes, after this margin work.
+       Its plan: a switched Cf1 of about C_sum - Cf at the summing-node end in gain 1.
+     - Not built yet (row pm_dm_g1 at every corner, with the modes); listed in
+       signoff/pending.
+   * - R25
+     - In gain 1 a half-width S_1 against the full-width test switch would leave a test-gain
+       error of 1.24% tt and 1.87% ss_cold.
+     - serious
+     - Not built yet, with the gain-1 range: S_1 a full copy of S_n, Rin1 centred on the
+       Ron/Rf residue.
+     - Not built yet (rows selftest_gain_g1 and selftest_zero_g1, with the modes).
+   * - R26
+     - The self-test's yield budget left out the resistor mismatch and the offset's weight:
+       at the plan's targets about 4% of samples fail.
+     - serious
+     - \|systematic\| + 3 sigma <= 2%: offset 0.95 mV sigma against the 1.25 mV target
+       (row offset_margin), Rin in units of four times the former area, tap paths and
+       strings in the same unit. The systematic target of 0.3% is not met: 0.08% tt, 0.78
+       ss_hot, 0.78 ff_cold, 0.59 ss_cold, since the bench's fixed 200 ohm Rs (4.5% of
+       Rs + Rin) follows no kit device; three recorded attempts (design failures, 54).
+     - Rows offset_margin, selftest_gain_mc, selftest_zero_mc; the systematic part listed
+       in signoff/pending (selftest_systematic).
+   * - R27
+     - A trim code chosen from the reference string alone cannot absorb the CM error
+       amplifier's offset (about 2.7 mV sigma at the output CM).
+     - serious
+     - Not built yet, with the trimmed CM reference (CMSEL, TRIM): the code is to be chosen
+       from the whole driver's output CM and confirmed by a transient, steps 2 to 4 mV.
+     - Not built yet (trim search, rows cm_trim_err_mv and cm_trim_step_mv, with the modes).
+   * - R28
+     - With CMSEL = 1 in power-down the reference input would float up to VREF12 and lift
+       the bias replica's source across off devices.
+     - minor
+     - Not built yet, with the trimmed CM reference: CMSEL gated with the enable.
+     - Not built yet (ipd with CMSEL = 1 and 0, with the modes).
    * - Second review, case 1
      - Both outputs at VSS: Rf holds the summing nodes low, pair and tails collapse, the
        bias stays healthy.

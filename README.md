@@ -79,7 +79,9 @@ RUN_NOTES
     make test     # pytest cases, the sequencer's Icarus bench, `signoff run` on each
                   # configuration in signoff/, and signoff/pending
 
-One bench at one corner: `signoff sim signoff/alder_drive.toml settle --corner tt`.
+One bench at one corner: `signoff sim signoff/alder_drive.toml settle --corner tt`. Keep the
+project's folder path in lower case: ngspice lowercases the decks, and with them the path
+of the sequencer's compiled simulation.
 `bash .ci/run` installs the Python packages and calls `make test`. The Makefile's header
 lists the other targets (the layout picture, the sequencer's flow, the crossings and
 mismatch runs, the model's records, the datasheet's tables and curves).

@@ -27,7 +27,7 @@ flow, timed by OpenSTA). The run that made them is named above each table.
 | EN | digital in | CMOS, VDD | high: enabled; low: power-down (every DC path broken, sequencer in reset) |
 | TEST | digital in | CMOS, VDD, asynchronous | a rise starts the self-test sequence; low: normal operation (synchronised to CLK by two flops) |
 | CLK | digital in | CMOS, VDD, 10 MHz | the sequencer's clock; gated by EN inside, so it may run in power-down |
-| VREF12 | analog in | 1.2 V | reference of the two test strings (28.9 kohm each at tt, switched at their foot: about 41.5 uA a string in test mode, by design) |
+| VREF12 | analog in | 1.2 V | reference of the two test strings (17.0 kohm each at tt, switched at their foot: about 70.7 uA a string in test mode, none otherwise) |
 | DONE | digital out | CMOS, VDD | high once SHORT, PLUS and MINUS have run, until TEST falls |
 
 ## Operating conditions
@@ -126,7 +126,8 @@ enabled and power-down currents with the routed sequencer's kit cells at transis
 Its settling closes the loop exactly from those figures: the amplifier's two poles and the
 feedback network's pole and zero, with slew ahead of the linear tail; the model bench runs
 the transistors' settle deck itself, and the row model_settle holds the two within 15%.
-Its figures are in the second table above (rows "model: ..."), from the same run.
+Its figures are in the rows model_settle, vn_out_uv and snr_db and in the printed figures
+above (rows "model: ..."), from the same run.
 
 - **Noise** is an estimate: ngspice has no periodic noise analysis and its devices are
   silent in transient, so the model integrates `.noise` of the tracking driver (differential
@@ -134,7 +135,8 @@ Its figures are in the second table above (rows "model: ..."), from the same run
   whole closed-loop band).
 - **SNR into the SAR** is a 1.2 Vpp differential sine against the driver's noise, 10-bit
   quantisation of a 1.2 Vpp full scale (LSB 1.17 mV, 338 uV rms) and 2kT/C of 2 pF a side.
-  It misses the plan's 59 dB by 0.2..0.4 dB at three corners (see "Known limits").
+  The project's own rows vn_out_uv (<= 250 uV) and snr_db (>= 59.9 dB) judge it at every
+  corner.
 - **Average current**: on from EN to the end of the track (1 us wake and 150 ns track,
   as the main bench runs it), I = duty I_on + (1 - duty) I_off with duty = min(1, rate t_on);
   at 1 MS/s the driver stays on. I_on holds the sequencer's share clocked at 10 MHz,

@@ -264,3 +264,95 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    transistor bench there runs the extracted core. Fix: every alder_drive bench is
    "extracted core, other cells schematic"; headroom's "schematic"; model, seq and flow
    their own; README and datasheet regenerated before the run was cited.
+50. **A scratch rerun of the loops deck gave another operating point** (VCAS 1.25 V against
+   1.31 V, pm_cm 70.3 against 69.1 deg at tt, 2026-12-23). Cause: ngspice was started on
+   the deck alone, without the sign-off's start-up file (`set ngbehavior=hsa` among others),
+   which the kit's models need. Fix: scratch reruns take the start-up file of the sign-off's
+   run folder (SPICE_USERINIT_DIR at its spice/ folder).
+51. **The loops bench read the CM loop's phase as 180 deg at low frequency** at some corners
+   and 0 deg at others (design review R20; loops bench, 2026-12-23). Cause: the
+   CM break sits at the injector's drain, a current source, where voltage injection is
+   ill-conditioned: Tv comes out near 180 deg and Ti near 0 deg, and Tian's T takes the sign
+   of the larger, which differs from corner to corner. Near the crossover T follows Ti, so pm_cm stands. Fix: the bench states
+   the convention and prints the closed-loop CM step (10 mV VOCM step through 200 ohm).
+52. **selftest err_pct 54% after fbnet's Rin change** (selftest at tt, 2026-12-23). Cause:
+   the strings and tap paths were sized in the old 0p69 l=4 unit for 9.84 kohm. Fix: both
+   rebuilt in fbnet's unit U for Rs + Rin = 4.44 kohm.
+53. **T31 tap path +1.07% at ss_cold** (selftest, scratch DC deck). Cause: the select PMOS's
+   body effect at the 0.88 V loaded tap, with its well at VDD. Fix: the select's well tied
+   to its tap side (+0.56%).
+54. **Systematic self-test error under 0.3% not reached: 0.08% tt, 0.78 ss_hot, 0.78
+   ff_cold, 0.59 ss_cold** (`signoff sim signoff/alder_drive.toml selftest`, four corners,
+   2026-12-23). Cause: the bench's 200 ohm Rs is fixed and is now 4.5% of Rs + Rin (2% with
+   the former Rin); every kit resistor and switch moves -16..+19% between ff_cold and
+   ss_hot, so no path of kit devices follows 2 U + 200 ohm closer than about +-0.77%.
+   Three attempts (scratch DC deck, within 0.02% of the bench): (1) paths of U centred on
+   the corner spread, adopted and then re-centred by the select's width (352/0.35) once
+   the bench read VREF12 at the pin; (2) the select's Ron standing in for Rs (120 um
+   selects): +-1.24% at best, since Ron moves with the resistors and more at ss_cold;
+   (3) an n+ diffusion of 170 ohm a path for Rs: +-0.77%, the same floor, met only by a
+   temperature-coefficient coincidence between the corners and worse at tt, -40 C; not
+   adopted. Reaching 0.3% needs a smaller share of Rs (a larger Rin, against the noise) or
+   another split of the self-test's budget. Listed in signoff/pending (selftest_systematic).
+55. **The self-test bench charged the driver with the bench's VREF12 source drop** (selftest,
+   2026-12-23): the applied input was 0.25 V x 1.2/1.2, while the bench's 10 ohm source
+   carries both strings' 147 uA (-0.12%). Fix: the bench reads VREF12 at the pin in each
+   phase.
+56. **The area estimate counted each device line of a cell once** (tools/area.py, found on
+   testmux). Cause: it read device lines, not instances, so the strings' 48 slots of six
+   units counted as one slot (1,422 um2 of footprint against 19,543). Fix: every instance
+   of a file's own subcircuits counted; a case in tests/test_reports.py.
+57. **Wake overshoot of 30..40% at the cold corners** (design review R23; wake bench at
+   ss_cold with the core's nodes saved, 2026-12-23, before this issue's circuit changes).
+   Cause: in power-down XP and XN sit at VDD and the outputs at the input's level through
+   the network; at EN the sinks come on at once while the first stage pulls XP and XN about
+   0.8 V down, which CC carries into the outputs: the output CM falls to 0.44 V within 40 ns
+   and one output to 0.09 V, its sink out of saturation, and the differential loop with one
+   side clipped and the CM loop's slow state still empty overshoots to 0.69 V against 0.50
+   V. Not mended: a mend changes the power-down state of XP/XN or the order in which the
+   sinks and the output PMOS start; the wake bench prints the overshoot.
+58. **HD3 margin row (-80 dBc) missed at ss_hot** (hd3 bench, 2026-12-23). Cause: at the top
+   crest of the HD3 swing (output 1.2 V at 1.62 V, 125 C) the 320/1 output PMOS has 0.42 V
+   of VSD and its output conductance rises there; the loop gain at 100 kHz cannot suppress
+   it below -77 dBc. Attempts (`signoff sim signoff/alder_drive.toml hd3 --corner ss_hot`,
+   2026-12-23): (1) with a header switch, output PMOS 480/1: -77.1 dBc, and 640/1: -77.9
+   dBc (former core); (2) sink cascodes 80/0.5: -75.6 dBc; (3) the 640/1 PMOS with the
+   header, degenerated sinks and the new core (its higher loop gain): -79.6 dBc, but
+   model_settle 18.5% at ff_cold (note 59). Best adopted: -77.2 dBc (new core, 320/1).
+   Listed in signoff/pending (hd3_margin).
+59. **With a header switch the model misses the transistors at ff_cold** (model bench,
+   2026-12-23). A shared pfet_01v8_hvt 320/0.15 header above the output PMOS, its replica
+   above XMPR, takes the power-down current to 0.25 uA at ff, 125 C (stretch row met). But
+   the transistors then settle at ff_cold in 25.6 ns against the model's 30.8 ns (20.5%;
+   with the 320/1 PMOS, degenerated sinks and 120/0.5 cascodes 16.8%; with 640/1 18.5%),
+   against 7.0% without it. Cause not resolved: the model has no header node, whose
+   common-mode drop moves during a large step. Not adopted; listed in signoff/pending
+   (ipd_stretch).
+60. **Core loads at RL/4, operating point in the zero state** (core, first cut of the
+   larger pair). Cause: the four load units a side drawn as 2 series x 2 parallel, RL/4,
+   not RL/2. Fix: two parallel strings of four.
+61. **core_a1 5.74 at ss_hot with RS/2 = 185 ohm** (`signoff run signoff/core.toml`). Cause:
+   the core_gain bench biases the pair at the former 45 uA, where RL/2 halves A1. Fix:
+   RS/2 = 85 ohm (six l=1 units in parallel): 6.33.
+62. **model_settle 18.7% at ff_cold with RZ 0.74 kohm** (model 31.2 ns, transistors 38.4 ns).
+   Cause: after slewing the loop rang: the falling side's output PMOS carries about a third
+   of its current, so its 1/gm exceeds RZ. Cf 18.5 x 18.5 or smaller left a 0.13%
+   undershoot tail. Fix: RZ 0.97 kohm (one l=3 unit) and Cf 19.5 x 19.5: 7.0%.
+63. **The Cf-half fault was no longer caught with RZ 1.2 kohm** (patched pm_dm 62.6 deg).
+   Fix: RZ 0.97 kohm, which also brings pm_dm into the 62..75 deg design range; the patched
+   copy gives 58.8 deg and is caught. The patch was re-cut to 13.79 x 13.79, half of Cf's
+   area; it had stopped applying when Cf left 12 x 12.
+64. **Core layout DRC with the larger pair** (`signoff run signoff/core.toml`): the wider
+   pair and cascode rows broke the 15 um latch-up rule (LU.2), and the first tap strips
+   overlapped the ring's contacts with small li/met1 gaps at the joins. Fix: two substrate
+   tap strips across the pair column from the ring's inner edge, with li/met1 bridges.
+65. **The tap strips broke the planted layout fault's context** (layout_row2_pattern.patch).
+   Fix: the tap code after the row loop; the patch applies again and is caught.
+66. **Wake at ff_cold 119 -> 427 ns with the larger pair and tails** (wake bench,
+   2026-12-23; row 1000 ns met). During the servo's start the tail line undershoots, the
+   output CM dips to 0.1..0.5 V, then overshoots to 1.36 V. XMPC 30/1, 45/1 and 60/1 gave
+   462, 433 and 427 ns. Cause not resolved; 60/1 kept.
+67. **A scratch copy of the project under a folder with capitals lost the sequencer**
+   (model bench, 2026-12-23: settle step 6e-16 V). Cause: ngspice lowercases the deck's
+   text, so d_cosim looked for build/rtl/alder_seq.vvp under the lowercased path and ran
+   with no co-simulator. Fix: the project's folder path in lower case (README).
