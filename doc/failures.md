@@ -311,14 +311,17 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    side clipped and the CM loop's slow state still empty overshoots to 0.69 V against 0.50
    V. Not mended: a mend changes the power-down state of XP/XN or the order in which the
    sinks and the output PMOS start; the wake bench prints the overshoot.
-58. **HD3 margin row (-80 dBc) missed at ss_hot** (hd3 bench, 2026-12-23). Cause: at the top
-   crest of the HD3 swing (output 1.2 V at 1.62 V, 125 C) the 320/1 output PMOS has 0.42 V
-   of VSD and its output conductance rises there; the loop gain at 100 kHz cannot suppress
-   it below -77 dBc. Attempts (`signoff sim signoff/alder_drive.toml hd3 --corner ss_hot`,
-   2026-12-23): (1) with a header switch, output PMOS 480/1: -77.1 dBc, and 640/1: -77.9
-   dBc (former core); (2) sink cascodes 80/0.5: -75.6 dBc; (3) the 640/1 PMOS with the
-   header, degenerated sinks and the new core (its higher loop gain): -79.6 dBc, but
-   model_settle 18.5% at ff_cold (note 59). Best adopted: -77.2 dBc (new core, 320/1).
+58. **HD3 margin row (-80 dBc) missed at ss_hot** (hd3 bench, 2026-12-23). Cause: the output
+   PMOS's output conductance at the top crest of the HD3 swing (output 1.2 V at 1.62 V,
+   125 C): in a scratch hd3 deck the first stage passes the predistortion linearly, an
+   ideal linear 1.9 mS transconductor in place of the PMOS gives -98.6 dBc and ideal sinks
+   -75.8 dBc (no change); the PMOS's gds swings by 10.8 uS about 30.6 uS under 33 dB of
+   loop gain. Attempts on the former core with a header switch (`signoff sim
+   signoff/alder_drive.toml hd3 loops`, 2026-12-23): (1) wider, 480/1 -77.1 dBc, 640/1
+   -77.8, 960/1 -78.0 but pm_dm 59.9 deg; (2) longer, 480/1.5 -77.2, 640/2 -77.7, 640/1.5
+   -78.1 but pm_dm 49.4 deg; (3) sink side, cascode 80/0.5 -75.6 dBc. On the new core the
+   640/1 gave -79.6 dBc but model_settle 18.5% at ff_cold (note 59). Adopted: 320/1 on the
+   new core, -77.2 dBc. More loop gain at 100 kHz or more VSD at 1.62 V would be needed.
    Listed in signoff/pending (hd3_margin).
 59. **With a header switch the model misses the transistors at ff_cold** (model bench,
    2026-12-23). A shared pfet_01v8_hvt 320/0.15 header above the output PMOS, its replica
@@ -356,3 +359,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    (model bench, 2026-12-23: settle step 6e-16 V). Cause: ngspice lowercases the deck's
    text, so d_cosim looked for build/rtl/alder_seq.vvp under the lowercased path and ran
    with no co-simulator. Fix: the project's folder path in lower case (README).
+68. **Output sinks 13.5% of the output noise power at tt** (scratch .noise deck, 2026-12-23).
+   Cause: 50/1 sinks at gm/ID 9.9 (2.16 mS). Attempts: 50/2 (10.1%, Vdsat 85 mV higher at
+   ss_hot); 0.3 kohm source degeneration with an 80/0.5 cascode (6.6% tt); 0.4 kohm with a
+   120/0.5 cascode and RBC 7.3 kohm (5.75% tt, headroom 88.5 mV at ss_hot). Not adopted
+   with the header (note 59): the noise rows are met without it (191..231 uV).
+69. **The hvt header's neighbours in the kit** (scratch ipd decks, ff, 125 C, 2026-12-23):
+   pfet_01v8 at L = 0.15 leaks 27.7 nA/um; the hvt PMOS at 5 um fingers reads 7.1 kohm um
+   against 3.4..4.7 at other widths; the hvt 0.42/0.5 fails BSIM parameter checks at ss
+   (Dsub and Pclm negative). Fix: the header drawn as pfet_01v8_hvt 320/0.15 in 4 um
+   fingers, should it be taken up.

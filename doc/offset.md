@@ -1,5 +1,12 @@
 # Offset budget
 
+Not re-run on the present circuit: the budget below is of the core before its pair grew
+to 320/0.5 a side and its tails to 66/1 (2026-12-23). On the present circuit the row
+offset reads 0.95 mV sigma over 20 fixed-seed samples at tt (`make signoff`, 2026-12-23),
+and the Pelgrom sigma of the drawn pair alone is 0.92 mV at the driver's input (model
+bench's vos_pair_sigma_mv). The ranking of the terms (the pair first, then the tails)
+is why the pair and the tails grew.
+
 Input-referred offset at the driver's input (output offset over the gain), one sigma, by
 sensitivity: a scratch operating-point deck (a copy of the driver with the sequencer's
 selects tied through kit buffers, so that `.op` runs; not committed) steps each MOS's
