@@ -11,9 +11,10 @@ signoff/alder_drive.toml`` (``make signoff``) at tt, ss_hot, ff_cold and ss_cold
 with estimated wire loads except the core, which runs from its extracted layout;
 "crossings" means ``make crossings`` at five crossings of the specification's ranges
 (doc/crossings.md), every cell as its schematic. The corners' figures come from ``make
-signoff`` of 2026-12-23, after the core's starter took its gate from ENB (a change that
-acts in power-down alone), as do the model records; the crossings and the mismatch run
-are of 2026-12-22, before it. The corners' figures are in the README and the datasheet.
+signoff`` of 2026-12-23 unless a row says otherwise; R20 to R28 and the rows they touch
+were re-run on this issue's circuit (the larger input pair, the self-test paths in the
+input resistor's unit): ``make test`` on a fresh clone, ``make crossings`` and ``make
+mismatch`` of 2026-12-23. Older rows keep the figures of their own runs. The corners' figures are in the README and the datasheet.
 
 Severity: critical (a binding row fails), serious (a row fails at a corner or crossing, or
 a figure is judged wrongly), minor (a budget or a second-order error).
@@ -212,7 +213,8 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        (R26).
      - Rows selftest_gain_mc and selftest_zero_mc, 20 samples at tt and ss_cold in
        ``make signoff`` (2026-12-23): every sample within 2% (worst 1.74%, ss_cold) and
-       10 mV (worst 4.53 mV, tt); ``make mismatch`` (doc/mismatch.md).
+       10 mV (worst 4.53 mV, tt); ``make mismatch`` (every cell as its schematic, the
+       core too) has one sample at 2.04% (doc/mismatch.md; listed in signoff/pending).
    * - R22
      - A new clone: ``make`` built only the RTL, and ``signoff sim`` then failed for want of
        the core's GDS; the README opened with a file list and carried two results tables.

@@ -93,7 +93,14 @@ systematic error 0.78% against 0.3% (the bench's fixed 200 ohm Rs); power-down 3
 at ff, 125 C; the plan's (Rs + Rin) C_sum and area budgets. The gain-1 range and the
 trimmed CM reference are not built yet.
 
-OUTSIDE_CI
+CI's whole run (`bash .ci/run` on a fresh clone with HOME empty, 8 cores) took 17 min 58 s.
+Outside CI, 2026-12-23: `make crossings` passes every row at five crossings of the
+specification's ranges (doc/crossings.md; HD3 -71.9 dBc, pm_cm 62.4 deg and headroom
+91.0 mV at the least, all at ff, 1.62 V, 125 C); `make mismatch` (ss_cold, 20 samples,
+every cell as its schematic) records one sample of the self-test's gain error at 2.04%,
+over its 2%, where the CI rows on the extracted core hold all 40 samples (doc/mismatch.md;
+listed in signoff/pending). The offset budget by sensitivity (doc/offset.md) is of the
+former core and was not re-run.
 
 ## Use it
 

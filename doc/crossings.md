@@ -4,8 +4,10 @@ The specification's ranges crossed outside the locked corners (the specification
 8; the plan, section 4 "Corners"): each block's shortest bench and the whole driver at five
 crossings, every cell as its schematic with estimated wire loads, judged against the
 specification's limits (sweeps/crossings.toml). Run: `signoff run sweeps/crossings.toml --out build/signoff/crossings`
-(`make crossings`), 2026-12-22, on the circuit with the 320/1 output PMOS and cmfb's
-error-amplifier tail at 12/1, mirror load 1.5/1 and sense CS 14 x 14; verdict SIGNOFF PASS.
+(`make crossings`), 2026-12-23, on the circuit with the 320/0.5 input pair at twice the
+current, RL/2, tails 66/1, CC 34 x 34, Cf 19.5 x 19.5 and the self-test paths in the input
+resistor's unit; verdict SIGNOFF PASS. The earlier run (2026-12-22, the former core) is
+in the git history of this file.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -19,22 +21,27 @@ Worst over the five crossings (signoff's table of that run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain | at least 1.92, at most 2.08 | 1.9739 | V/V | ff_hot_lv | 1.9739 | 2.0097 | met on the schematic |
-| settle | at most 150 | 70.892 | ns | tt_res_high | 31.372 | 70.892 | met on the schematic |
-| hd3 | at most -63 | -73.168 | dBc | ff_hot_lv | -97.83 | -73.168 | met on the schematic |
-| wake | at most 1000 | 175.43 | ns | ss_cold_res_low | 111.97 | 175.43 | met on the schematic |
-| selftest_gain | at most 2 | 0.48939 | % | tt_res_high | 0.046848 | 0.48939 | met on the schematic |
-| selftest_zero | at most 10 | 4.723e-05 | mV | ff_hot_lv | 5.1785e-10 | 4.723e-05 | met on the schematic |
-| main | at most 4 | 1.3219 | % | ff_hot_lv | 0.12376 | 1.3219 | met on the schematic |
-| pm_dm | at least 60 | 66.074 | deg | tt_res_low | 66.074 | 79.038 | met on the schematic |
-| pm_cm | at least 60 | 63.963 | deg | ff_hot_lv | 63.963 | 70.382 | met on the schematic |
-| pm_bias | at least 60 | 83.841 | deg | ss_cold_res_low | 83.841 | 86.196 | met on the schematic |
-| startup | at most 500 | 163.59 | ns | tt_res_high | 59.521 | 163.59 | met on the schematic |
-| no_zero_state | at most 10 | 1.5407 | mV | ff_hot_lv | 0.5664 | 1.5407 | met on the schematic |
-| zero_state_release | at most 10 | 1.5253 | mV | ff_hot_lv | 0.5677 | 1.5253 | met on the schematic |
-| headroom | at least 50 | 91.371 | mV | ff_hot_lv | 91.371 | 169.4 | met on the schematic |
+| gain | at least 1.92, at most 2.08 | 1.9501 | V/V | ff_hot_lv | 1.9501 | 2.0111 | met on the schematic |
+| settle | at most 150 | 78.223 | ns | tt_res_high | 27.841 | 78.223 | met on the schematic |
+| hd3 | at most -63 | -71.944 | dBc | ff_hot_lv | -89.67 | -71.944 | met on the schematic |
+| wake | at most 1000 | 326.77 | ns | ff_cold_res_high | 110.48 | 326.77 | met on the schematic |
+| selftest_gain | at most 2 | 0.52425 | % | tt_res_low | 0.31265 | 0.52425 | met on the schematic |
+| selftest_zero | at most 10 | 6.1274e-05 | mV | ff_hot_lv | 1.0547e-07 | 6.1274e-05 | met on the schematic |
+| main | at most 4 | 2.514 | % | ff_hot_lv | 0.30156 | 2.514 | met on the schematic |
+| pm_dm | at least 60 | 68.59 | deg | tt_res_low | 68.59 | 79.28 | met on the schematic |
+| pm_cm | at least 60 | 62.413 | deg | ff_hot_lv | 62.413 | 71.482 | met on the schematic |
+| pm_bias | at least 60 | 81.065 | deg | ss_cold_res_low | 81.065 | 84.002 | met on the schematic |
+| startup | at most 500 | 150.87 | ns | ff_hot_lv | 84.152 | 150.87 | met on the schematic |
+| no_zero_state | at most 10 | 5.0831 | mV | ff_hot_lv | 2.1014 | 5.0831 | met on the schematic |
+| zero_state_release | at most 10 | 5.0671 | mV | ff_hot_lv | 2.0818 | 5.0671 | met on the schematic |
+| headroom | at least 50 | 91.012 | mV | ff_hot_lv | 91.012 | 169.33 | met on the schematic |
 
-Cases that stopped a block or missed a row at a crossing, and what was done (doc/failures.md):
+Least margins in this run: HD3 -71.9 dBc at ff_hot_lv (against -63), pm_cm 62.4 deg at
+ff_hot_lv, main 2.51% at ff_hot_lv, headroom 91.0 mV at ff_hot_lv, no_zero_state 5.1 mV at
+ff_hot_lv (against the project's 10 mV).
+
+Cases that stopped a block or missed a row at a crossing in earlier runs, and what was
+done (doc/failures.md):
 - ff_hot_lv, before the repair: output CM 29 mV high (an lvt power-down switch leaking
   0.44 uA into the CM loop's high-impedance node, the error pair's tail in triode); hd3
   -51.4 dBc (the output PMOS at the top crest). Mended in cmfb and outstage; with the
