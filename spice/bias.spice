@@ -95,7 +95,7 @@ XME GT SG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13
 XCD SD VDD sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * start-up and sense: X is high while VN is low (weak pfet_01v8 0.42/4 pull-up against
 * XMIN 1/1 on VN). While X and EN are high, XMSU/XMSE push current into VN, XMSV/XMSVE pull
-* the PMOS mirror gate VP down (its ~0.6 pF set the reference's start before), and
+* the PMOS mirror gate VP down (its ~0.6 pF would set the reference's start), and
 * XMSS/XMSSE (8/0.5, some 100s of uA) pull SD from VDD to VSS within X's pulse, so the
 * tail driver XME starts fully on and the servo settles from above instead of waiting for
 * XMSK to slew CD down (about 130 ns at ss_cold). X falls once the reference runs, and the

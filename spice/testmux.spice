@@ -80,10 +80,9 @@ XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=8 ad=17.4 as=21.75 pd=
 .ends tm_sw
 
 * tap select: pfet_01v8_lvt 352/0.35 (16 x 22 um) in its own n-well tied to the tap (A),
-* which removes the body effect at the 0.88 V tap (at 480/0.35 its Ron was 58 ohm at
-* ss_cold with the well at VDD, 34 ohm with it on the tap). Its width sets the last few
-* ohms of the paths: 352 um (Ron about 1.36 x that of 480 um, 21..34 ohm over the corners)
-* centres the test-against-normal gain on the corner spread of the fixed 200 ohm Rs.
+* which removes the body effect at the 0.88 V tap. Its width sets the last few ohms of the
+* paths: 352 um (Ron about 29..46 ohm over the corners) centres the test-against-normal
+* gain on the corner spread of the fixed 200 ohm Rs.
 * Its capacitance stays behind the series units and the tap's Thevenin.
 .subckt tm_sel A GB B
 XP A GB B A sky130_fd_pr__pfet_01v8_lvt w=352 l=0.35 nf=16 ad=51.04 as=57.42 pd=4.64 ps=49.22

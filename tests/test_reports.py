@@ -100,17 +100,14 @@ def test_area_counts_each_instance_of_a_subcircuit(tmp_path):
     assert dev == pytest.approx(4 * 1.89 * 6.4)
 
 
-def test_area_unknown_device_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    ".subckt cell c b e\nXQ1 c b e sky130_fd_pr__pnp_05v5_W0p68L0p68\n.ends\n",  # no footprint rule
+    ".subckt cell a\nXU1 a nowhere\n.ends\n",  # neither a kit device nor a subcircuit
+    ".subckt cell a\n.ends\n",  # no devices
+    "* nothing\n",  # no .subckt cell
+])
+def test_area_unreadable_cell_fails(tmp_path, text):
     p = tmp_path / "cell.spice"
-    write(str(p), ".subckt cell c b e\nXQ1 c b e sky130_fd_pr__pnp_05v5_W0p68L0p68\n.ends\n")
-    with pytest.raises(area.AreaError):
-        area.footprint(str(p), {})
-    write(str(p), ".subckt cell a\nXU1 a nowhere\n.ends\n")
-    with pytest.raises(area.AreaError):
-        area.footprint(str(p), {})
-    write(str(p), ".subckt cell a\n.ends\n")
-    with pytest.raises(area.AreaError):
-        area.footprint(str(p), {})
-    write(str(p), "* nothing\n")
+    write(str(p), text)
     with pytest.raises(area.AreaError):
         area.footprint(str(p), {})
