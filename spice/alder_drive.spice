@@ -4,7 +4,11 @@
 * lengths at about 0.1 fF/um. A drawn cell loses its _wires instance.
 * The sequencer (rtl/alder_seq.sv) runs through d_cosim in spice/seq.spice; decks
 * .include this file and spice/seq.spice.
-.subckt alder_drive VDD VSS INP INN OUTP OUTN VOCM EN TEST CLK VREF12 DONE
+* Mode pins (the plan, section 7), static CMOS inputs: GSEL (1: the gain-1 range), CMSEL
+* (1: the output CM from the on-chip reference cmref in place of the VOCM pin) and
+* TRIM0..TRIM3 (the reference's trim code, TRIM3 the most significant bit).
+.subckt alder_drive VDD VSS INP INN OUTP OUTN VOCM EN TEST CLK VREF12 DONE GSEL CMSEL
++ TRIM0 TRIM1 TRIM2 TRIM3
 XENB VDD VSS EN ENI ENB enbuf
 XBIAS VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY ENI ENB bias
 XCORE VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS ENB core
