@@ -47,7 +47,10 @@ XBUF1 sel0 0 0 vdd vdd seln sky130_fd_sc_hd__buf_2
 XBUF2 zero 0 0 vdd vdd selz sky130_fd_sc_hd__buf_2
 XBUF3 zero 0 0 vdd vdd selp sky130_fd_sc_hd__buf_2
 XBUF4 zero 0 0 vdd vdd selm sky130_fd_sc_hd__buf_2
-XENB vdd 0 en eni enb enbuf
+* GSEL (the range pin) from .param gsel: 0, gain 2, for the specification's rows
+.param gsel=0
+VGSEL gsel 0 {vdd*gsel}
+XENB vdd 0 en eni enb gsel gsi gsb enbuf
 XBIAS vdd 0 sp sn vocm vcas ibo ibc ipc rdy eni enb bsd bsg bias_core
 * an unpowered instance of the bias cell: signoff includes a cell's file (and bias_core
 * with it) only for cells the deck instantiates by name
@@ -55,14 +58,14 @@ XBDUM 0 0 bd1 bd2 0 bd4 bd5 bd6 bd7 bd8 0 0 bias
 XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas enb core
 XOUT vdd 0 xp xn outp outn ibo eni enb outstage
 XCM vdd 0 outp outn vocm cmix ibc ipc rdy eni enb cmfb
-XFB vdd 0 inp inn rip rin vgpx vgnx outp outn fbnet
-XMUX vdd 0 vref12 rip rin vgpx vgnx seln selz selp selm testmux
+XFB vdd 0 inp inn rip rin rip1 rin1 vgpx vgnx outp outn fbnet
+XMUX vdd 0 vref12 rip rin rip1 rin1 vgpx vgnx seln selz selp selm gsi gsb testmux
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
 XWCM 0 outp outn cmi ibc ipc rdy eni enb cmfb_wires
 XWBIAS 0 sp sn vocm vcas ibo ibc ipc rdy bias_wires
-XWFB 0 inp inn rip rin vgpx vgnx fbnet_wires
+XWFB 0 inp inn rip rin rip1 rin1 vgpx vgnx fbnet_wires
 XWMUX 0 vref12 rip rin seln selz selp selm testmux_wires
-XWENB 0 en eni enb enbuf_wires
+XWENB 0 en eni enb gsel gsi gsb enbuf_wires
 * breaks
 VBP vgp vgpx dc 0 ac 0
 VBN vgn vgnx dc 0 ac 0
@@ -73,9 +76,9 @@ IBC 0 cmix dc 0 ac 0
 VBB bsg bsd dc 0 ac 0
 IBB 0 bsd dc 0 ac 0
 * the network's copy for C_sum and Rf Cf (normal mode, quiet except VS2P or VO2N)
-XFB2 vdd 0 inp2 inn2 rip2 rin2 vgp2 vgn2 outp2 outn2 fbnet
-XMUX2 vdd 0 vref12 rip2 rin2 vgp2 vgn2 seln selz selp selm testmux
-XWFB2 0 inp2 inn2 rip2 rin2 vgp2 vgn2 fbnet_wires
+XFB2 vdd 0 inp2 inn2 rip2 rin2 rip12 rin12 vgp2 vgn2 outp2 outn2 fbnet
+XMUX2 vdd 0 vref12 rip2 rin2 rip12 rin12 vgp2 vgn2 seln selz selp selm gsi gsb testmux
+XWFB2 0 inp2 inn2 rip2 rin2 rip12 rin12 vgp2 vgn2 fbnet_wires
 XWMUX2 0 vref12 rip2 rin2 seln selz selp selm testmux_wires
 VS2P vgp2 0 dc 0.9 ac 0
 VS2N vgn2 0 dc 0.9 ac 0

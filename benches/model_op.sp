@@ -32,7 +32,10 @@ XBUF1 sel0 0 0 vdd vdd seln sky130_fd_sc_hd__buf_2
 XBUF2 zero 0 0 vdd vdd selz sky130_fd_sc_hd__buf_2
 XBUF3 zero 0 0 vdd vdd selp sky130_fd_sc_hd__buf_2
 XBUF4 zero 0 0 vdd vdd selm sky130_fd_sc_hd__buf_2
-XENB vdd 0 en eni enb enbuf
+* GSEL (the range pin) from .param gsel: 0, gain 2, for the specification's rows
+.param gsel=0
+VGSEL gsel 0 {vdd*gsel}
+XENB vdd 0 en eni enb gsel gsi gsb enbuf
 * bias as the cell bias wires it (its servo's SD and SG joined), bias_core named for the hints
 XBIAS vdd 0 spb snb vocm vcas ibo ibc ipc rdy eni enb bsd bsd bias_core
 VMSP spb sp 0
@@ -41,14 +44,14 @@ XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas enb core
 XOUT vddo 0 xp xn outp outn ibo eni enb outstage
 XCM vdd 0 outp outn vocm cmib ibc ipc rdy eni enb cmfb
 VMCI cmib cmi 0
-XFB vdd 0 inp inn rip rin vgp vgn outp outn fbnet
-XMUX vdd 0 vref12 rip rin vgp vgn seln selz selp selm testmux
+XFB vdd 0 inp inn rip rin rip1 rin1 vgp vgn outp outn fbnet
+XMUX vdd 0 vref12 rip rin rip1 rin1 vgp vgn seln selz selp selm gsi gsb testmux
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
 XWCM 0 outp outn cmi ibc ipc rdy eni enb cmfb_wires
 XWBIAS 0 sp sn vocm vcas ibo ibc ipc rdy bias_wires
-XWFB 0 inp inn rip rin vgp vgn fbnet_wires
+XWFB 0 inp inn rip rin rip1 rin1 vgp vgn fbnet_wires
 XWMUX 0 vref12 rip rin seln selz selp selm testmux_wires
-XWENB 0 en eni enb enbuf_wires
+XWENB 0 en eni enb gsel gsi gsb enbuf_wires
 * source
 VIN vin 0 dc 0 ac 1
 VCM0 vcm0 0 0.9

@@ -9,21 +9,21 @@
 * TRIM0..TRIM3 (the reference's trim code, TRIM3 the most significant bit).
 .subckt alder_drive VDD VSS INP INN OUTP OUTN VOCM EN TEST CLK VREF12 DONE GSEL CMSEL
 + TRIM0 TRIM1 TRIM2 TRIM3
-XENB VDD VSS EN ENI ENB enbuf
+XENB VDD VSS EN ENI ENB GSEL GSI GSB enbuf
 XBIAS VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY ENI ENB bias
 XCORE VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS ENB core
 XOUT VDD VSS XP XN OUTP OUTN IBO ENI ENB outstage
 XCM VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY ENI ENB cmfb
-XFB VDD VSS INP INN RIP RIN VGP VGN OUTP OUTN fbnet
-XMUX VDD VSS VREF12 RIP RIN VGP VGN SELN SELZ SELP SELM testmux
+XFB VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN fbnet
+XMUX VDD VSS VREF12 RIP RIN RIP1 RIN1 VGP VGN SELN SELZ SELP SELM GSI GSB testmux
 XSEQ VDD VSS CLK TEST ENI RDY SELN SELZ SELP SELM DONE seq
 * estimated wire loads (lengths in um from the floorplan, 0.1 fF/um)
 XWOUT VSS XP XN OUTP OUTN IBO ENI ENB outstage_wires
 XWCM VSS OUTP OUTN CMI IBC IPC RDY ENI ENB cmfb_wires
 XWBIAS VSS SP SN VOCM VCAS IBO IBC IPC RDY bias_wires
-XWFB VSS INP INN RIP RIN VGP VGN fbnet_wires
+XWFB VSS INP INN RIP RIN RIP1 RIN1 VGP VGN fbnet_wires
 XWMUX VSS VREF12 RIP RIN SELN SELZ SELP SELM testmux_wires
-XWENB VSS EN ENI ENB enbuf_wires
+XWENB VSS EN ENI ENB GSEL GSI GSB enbuf_wires
 .ends alder_drive
 
 * outstage: XP/XN 50 um to the output PMOS, outputs 100 um to the pins, bias lines 150 um
@@ -60,12 +60,14 @@ C6 IBC VSS 20f
 C7 IPC VSS 20f
 C8 RDY VSS 20f
 .ends bias_wires
-* fbnet: inputs 150 um to the pins, RIP/RIN 50 um, summing nodes 60 um
-.subckt fbnet_wires VSS INP INN RIP RIN VGP VGN
+* fbnet: inputs 150 um to the pins, RIP/RIN and RIP1/RIN1 50 um, summing nodes 60 um
+.subckt fbnet_wires VSS INP INN RIP RIN RIP1 RIN1 VGP VGN
 C1 INP VSS 15f
 C2 INN VSS 15f
 C3 RIP VSS 5f
 C4 RIN VSS 5f
+C8 RIP1 VSS 5f
+C9 RIN1 VSS 5f
 C5 VGP VSS 6f
 C6 VGN VSS 6f
 .ends fbnet_wires
@@ -79,9 +81,13 @@ C5 SELZ VSS 20f
 C6 SELP VSS 20f
 C7 SELM VSS 20f
 .ends testmux_wires
-* enbuf: EN 200 um from its pin
-.subckt enbuf_wires VSS EN ENI ENB
+* enbuf: EN 200 um from its pin; GSEL 200 um from its pin, GSI and GSB 200 um to fbnet
+* and testmux
+.subckt enbuf_wires VSS EN ENI ENB GSEL GSI GSB
 C1 EN VSS 20f
 C2 ENI VSS 10f
 C3 ENB VSS 10f
+C4 GSEL VSS 20f
+C5 GSI VSS 20f
+C6 GSB VSS 20f
 .ends enbuf_wires

@@ -1,6 +1,6 @@
 * fbnet: feedback network of alder-drive.
-* Ports: VDD VSS; INP INN inputs; RIP RIN to the normal switches S_n; VGP VGN summing
-* nodes; OUTP OUTN outputs.
+* Ports: VDD VSS; INP INN inputs; RIP RIN to the normal switches S_n; RIP1 RIN1 to the
+* gain-1 switches S_1; VGP VGN summing nodes; OUTP OUTN outputs.
 * Rin from each input to the normal switch S_n (in testmux) and Rf from each output,
 * crossed (OUTP -> VGN, OUTN -> VGP), ending in an always-on replica switch RSW at the
 * summing node. Every resistor is one unit, res_high_po_1p41 l=8 (2.12 kohm tt), since the
@@ -8,12 +8,37 @@
 * and tap paths use the same unit.
 * G = (Rf + Ron_r) / (Rs + Rin + Ron), Rs = 200 ohm a side from the bench, Ron the normal
 * switch, Ron_r = 2 Ron the replica (half of S_n's width, same gate drive, same 0.9 V node).
-.subckt fbnet VDD VSS INP INN RIP RIN VGP VGN OUTP OUTN
+.subckt fbnet VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN
 * Rin = 2 units (4.24 kohm tt): Rs + Rin = 4.44 kohm, 8.6 nV/rtHz of thermal noise a side.
 XRI1 INP RI1 VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRI2 RI1 RIP VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRI3 INN RI3 VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRI4 RI3 RIN VSS sky130_fd_pr__res_high_po_1p41 l=8
+* Rin1, the gain-1 path (the plan, section 7.1), 4 units + 6 in parallel (4.167 units):
+* gain 1 = (Rf + 2 Ron) / (Rs + Rin1 + Ron) (1 - 1/T) keeps the switch residue Ron/Rf
+* (1.3..2.2% over the corners) and the loop gain's 1/T (about 1% at beta 1/2); Rin1 sits
+* that far under Rf - Rs, which centres gain 1 at 0.996..1.010 over the four corners by
+* this arithmetic (U 1780..2524 ohm, Ron 100..207 ohm, Rs 200 ohm).
+XRJ1 INP RJ1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ2 RJ1 RJ2 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ3 RJ2 RJ3 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ4 RJ3 RJ4 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP0 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP1 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP2 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP3 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP4 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP5 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ11 INN RJ11 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ12 RJ11 RJ12 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ13 RJ12 RJ13 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ14 RJ13 RJ14 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ0 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ1 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ2 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ3 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ4 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ5 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
 * Rf = 4 units + 4 in parallel (4.25 units, 9.01 kohm tt).
 * OUTN -> VGP side
 XRF1 OUTN RFA1 VSS sky130_fd_pr__res_high_po_1p41 l=8

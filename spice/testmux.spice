@@ -5,7 +5,12 @@
 * 120/0.35 with its well at VDD and its gate at VSS when on (an lvt NMOS sits at threshold
 * at ss, -40 C, 1.62 V on the 0.9 V node). Its size is set with fbnet's Rin (Ron <= 5% of
 * Rs + Rin for HD3): 121 ohm tt, 134 ss_hot, 100 ff_cold, 207 ss_cold at 0.9 V.
-* Each summing node carries S_n and exactly one test switch (TP into VGP, TN into VGN),
+* Gain-1 range (the plan, section 7.1; the design review, R25): S_1 (RIP1 -> VGP, RIN1 ->
+* VGN), a full copy of S_n at the end of fbnet's Rin1, on when SELN is high and GSEL is
+* high; S_n is then open. So each summing node's one test switch matches the normal path in
+* both ranges. The range selects are kit NAND gates of SELN and the buffered GSEL (GSI,
+* GSB from enbuf).
+* Each summing node carries S_n, S_1 and exactly one test switch (TP into VGP, TN into VGN),
 * copies of S_n on when SELN is low, so Ron adds the same in test and normal mode and the
 * summing node sees the same capacitance in both. Taps are selected on the string side,
 * ahead of the series units, into the test nodes TAP and TAN.
@@ -41,15 +46,21 @@
 * In normal mode and in power-down the foot is off, the strings carry no current and float
 * to VREF12, and the selects are off; in power-down the sequencer is held in reset (SELN
 * high): no DC path from VDD or VREF12.
-.subckt testmux VDD VSS VREF12 RIP RIN VGP VGN SELN SELZ SELP SELM
-* complements (kit cells); SELZB, SELPB, SELMB drive the selects, SELNB the foot and S_n
+.subckt testmux VDD VSS VREF12 RIP RIN RIP1 RIN1 VGP VGN SELN SELZ SELP SELM GSI GSB
+* complements (kit cells); SELZB, SELPB, SELMB drive the selects, SELNB the foot
 XIN SELN VSS VSS VDD VDD SELNB sky130_fd_sc_hd__inv_1
 XIZ SELZ VSS VSS VDD VDD SELZB sky130_fd_sc_hd__inv_1
 XIP SELP VSS VSS VDD VDD SELPB sky130_fd_sc_hd__inv_1
 XIM SELM VSS VSS VDD VDD SELMB sky130_fd_sc_hd__inv_1
-* normal switches S_n (gate SELNB: at VSS in normal mode)
-XSN1 RIP SELNB VGP VDD tm_sw
-XSN2 RIN SELNB VGN VDD tm_sw
+* range selects: S2B = NAND(SELN, GSB) is low in normal mode in gain 2, S1B = NAND(SELN,
+* GSI) in gain 1
+XNS2 SELN GSB VSS VSS VDD VDD S2B sky130_fd_sc_hd__nand2_1
+XNS1 SELN GSI VSS VSS VDD VDD S1B sky130_fd_sc_hd__nand2_1
+* normal switches S_n (gain 2) and S_1 (gain 1), gates at VSS when on
+XSN1 RIP S2B VGP VDD tm_sw
+XSN2 RIN S2B VGN VDD tm_sw
+XS11 RIP1 S1B VGP VDD tm_sw
+XS12 RIN1 S1B VGN VDD tm_sw
 * test switches, one a summing node (gate SELN: at VSS in test mode)
 XTP TAP SELN VGP VDD tm_sw
 XTN TAN SELN VGN VDD tm_sw
