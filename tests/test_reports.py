@@ -77,6 +77,31 @@ def test_update_writes_printed_figures_only_where_marked(tmp_path):
         rt.update(str(sheet), "rows", "figures")
 
 
+def test_rows_fall_in_their_mode():
+    assert rt.section_of("settle") == "base"
+    assert rt.section_of("hd3_margin") == "base"
+    assert rt.section_of("settle_g1") == "gain1"
+    assert rt.section_of("settle_g1_margin") == "gain1"
+    assert rt.section_of("range_change") == "gain1"
+    assert rt.section_of("cm_trim_err_mv") == "cmref"
+    assert rt.section_of("wake_cmref") == "cmref"
+
+
+def test_update_fills_each_marked_section_and_leaves_the_rest(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    s1, e1 = rt.markers("gain1")
+    s2, e2 = rt.markers("base")
+    write(str(sheet), f"{s2}\nold base\n{e2}\nmiddle\n{s1}\nold g1\n{e1}\n")
+    rt.update(str(sheet), "all rows", None, {"base": "base rows", "gain1": "g1 rows",
+                                              "cmref": "cm rows"})
+    text = sheet.read_text()
+    assert "base rows" in text and "g1 rows" in text and "middle" in text
+    assert "old" not in text and "cm rows" not in text and "all rows" not in text
+    write(str(sheet), f"{s1}\nno end\n")
+    with pytest.raises(rt.TableError):
+        rt.update(str(sheet), "all rows", None, {"gain1": "g1 rows"})
+
+
 def test_area_footprints(tmp_path):
     p = tmp_path / "cell.spice"
     write(str(p), "* a cell\n.subckt cell a b VSS VDD\n"
