@@ -22,6 +22,7 @@
 * 2.094 U tt, 2.079 U ss_hot, 2.112 U ff_cold, 2.086 U ss_cold.
 * Hazard: the bench's 200 ohm Rs does not follow the res corners, so paths of U can match
 * Rs + Rin within +-0.77% at best over the four corners; the paths are centred on that spread.
+* In gain 1 the same holds against Rs + Rin1 (see "Gain-1 tap paths" below).
 *
 * Strings (R6): two mirrored strings of VREF12, one per summing node, so no tap carries
 * the other side's current. A string is a foot switch and 48 slots of six parallel U from
@@ -43,17 +44,45 @@
 * string mismatch adds nothing to the shorted output. Differential path 2 U + 2 Ron
 * (4.48 kohm tt) against 4.56 kohm in normal mode: the noise gain stays within 1.5% of 3.
 *
+* Gain-1 tap paths (the plan, section 7.1): in gain 1 every path must follow Rs + Rin1
+* (Rin1 = 4 + 1/6 U: Rs + Rin1 = 4.26 U tt). Each gain-1 path is a copy of its gain-2 path
+* (the same tap, a tm_sel select, the same series units) up to a node QP (QN), then one
+* block of Rin1 - Rin = 2 U + U/6 a side (tm_d1) into TAP (TAN). So a gain-1 path is its
+* gain-2 path plus Rin1 - Rin in identical units: its error in ohms is about the gain-2
+* path's, on twice the resistance, and it is centred on the corner spread as the gain-2
+* paths are; the floor set by the fixed 200 ohm Rs is +-0.39% in gain 1. Path resistance
+* against Rs + Rin1 (DC, the taps' open-circuit values): T41 -0.04% tt, +0.31 ss_hot,
+* -0.47 ff_cold, +0.18 ss_cold; T31 +0.10, +0.44, -0.32, +0.48 (in gain 2: T41
+* -0.90..+0.66, T31 -0.75..+0.80). Test against normal gain in gain 1 (selftest_g1 bench):
+* 0.09% tt, 0.44 ss_hot, 0.36 ff_cold, 0.37 ss_cold. The gain-1 SHORT paths take a tm_sel
+* (well at P36) and 2 U + U/12 before tm_d1, so that select plus U/12 stands for Rs as on
+* the T41 path: differential SHORT path within -0.22..+0.16% of the normal one.
+* The range is chosen by which select conducts (NAND gates of SELZ/SELP/SELM with GSI or
+* GSB), so no switch is added in any path, the gain-2 paths carry what they did, every
+* select stays behind its series units (its capacitance off TAP and the summing node), and
+* TAP/TAN gain only one tm_d1 end. In gain 1 the path current halves (14 uA), which only
+* lightens the taps; each tap carries one more select's source and well (the two selects
+* of a tap can share the tap's well).
+* tm_d1 assumes fbnet's Rin1 = Rin + 2 U + U/6 in identical units: if Rin1 moves by whole
+* units, tm_d1 moves by the same whole units and the paths stay centred.
+*
 * In normal mode and in power-down the foot is off, the strings carry no current and float
 * to VREF12, and the selects are off; in power-down the sequencer is held in reset (SELN
 * high): no DC path from VDD or VREF12.
 .subckt testmux VDD VSS VREF12 RIP RIN RIP1 RIN1 VGP VGN SELN SELZ SELP SELM GSI GSB
-* complements (kit cells); SELZB, SELPB, SELMB drive the selects, SELNB the foot
+* foot enable (kit cell): SELNB high in test mode
 XIN SELN VSS VSS VDD VDD SELNB sky130_fd_sc_hd__inv_1
-XIZ SELZ VSS VSS VDD VDD SELZB sky130_fd_sc_hd__inv_1
-XIP SELP VSS VSS VDD VDD SELPB sky130_fd_sc_hd__inv_1
-XIM SELM VSS VSS VDD VDD SELMB sky130_fd_sc_hd__inv_1
-* range selects: S2B = NAND(SELN, GSB) is low in normal mode in gain 2, S1B = NAND(SELN,
-* GSI) in gain 1
+* tap selects by range, kit NAND gates of the sequencer's one-hot selects and the buffered
+* GSEL: Z2B, P2B, M2B low for the gain-2 paths (GSB high), Z1B, P1B, M1B for the gain-1
+* paths (GSI high); all high in normal mode and in power-down (SELZ, SELP, SELM low)
+XNZ2 SELZ GSB VSS VSS VDD VDD Z2B sky130_fd_sc_hd__nand2_1
+XNP2 SELP GSB VSS VSS VDD VDD P2B sky130_fd_sc_hd__nand2_1
+XNM2 SELM GSB VSS VSS VDD VDD M2B sky130_fd_sc_hd__nand2_1
+XNZ1 SELZ GSI VSS VSS VDD VDD Z1B sky130_fd_sc_hd__nand2_1
+XNP1 SELP GSI VSS VSS VDD VDD P1B sky130_fd_sc_hd__nand2_1
+XNM1 SELM GSI VSS VSS VDD VDD M1B sky130_fd_sc_hd__nand2_1
+* range selects of the normal path: S2B = NAND(SELN, GSB) is low in normal mode in gain 2,
+* S1B = NAND(SELN, GSI) in gain 1
 XNS2 SELN GSB VSS VSS VDD VDD S2B sky130_fd_sc_hd__nand2_1
 XNS1 SELN GSI VSS VSS VDD VDD S1B sky130_fd_sc_hd__nand2_1
 * normal switches S_n (gain 2) and S_1 (gain 1), gates at VSS when on
@@ -67,21 +96,42 @@ XTN TAN SELN VGN VDD tm_sw
 * strings (test mode only: SELN low -> SELNB high)
 XSTRP VREF12 VSS SELNB P31 P36 P41 tm_string
 XSTRN VREF12 VSS SELNB N31 N36 N41 tm_string
+* gain-2 paths (Rs + Rin), into TAP and TAN
 * SHORT: one 0.900 V node (P36) into both sides
-XSZP P36 SELZB ZP VDD tm_sw
-XSZN P36 SELZB ZN VDD tm_sw
+XSZP P36 Z2B ZP VDD tm_sw
+XSZN P36 Z2B ZN VDD tm_sw
 XRZP ZP TAP VSS tm_ser36
 XRZN ZN TAN VSS tm_ser36
 * plus side into TAP: SELP -> 1.025 V (P41), SELM -> 0.775 V (P31)
-XSPP P41 SELPB AP41 tm_sel
-XSPM P31 SELMB AP31 tm_sel
+XSPP P41 P2B AP41 tm_sel
+XSPM P31 M2B AP31 tm_sel
 XRPP AP41 TAP VSS tm_ser41
 XRPM AP31 TAP VSS tm_ser31
 * minus side into TAN: SELP -> 0.775 V (N31), SELM -> 1.025 V (N41)
-XSNP N31 SELPB AN31 tm_sel
-XSNM N41 SELMB AN41 tm_sel
+XSNP N31 P2B AN31 tm_sel
+XSNM N41 M2B AN41 tm_sel
 XRNP AN31 TAN VSS tm_ser31
 XRNM AN41 TAN VSS tm_ser41
+* gain-1 paths (Rs + Rin1): each a copy of its gain-2 path up to a node QP (QN), then one
+* block of Rin1 - Rin per side (tm_d1) into TAP (TAN)
+* SHORT from the same P36 node
+XSZP1 P36 Z1B YP tm_sel
+XSZN1 P36 Z1B YN tm_sel
+XRZP1 YP QP VSS tm_ser36s
+XRZN1 YN QN VSS tm_ser36s
+* plus side
+XSPP1 P41 P1B BP41 tm_sel
+XSPM1 P31 M1B BP31 tm_sel
+XRPP1 BP41 QP VSS tm_ser41
+XRPM1 BP31 QP VSS tm_ser31
+* minus side
+XSNP1 N31 P1B BN31 tm_sel
+XSNM1 N41 M1B BN41 tm_sel
+XRNP1 BN31 QN VSS tm_ser31
+XRNM1 BN41 QN VSS tm_ser41
+* Rin1 - Rin, one a side
+XDP QP TAP VSS tm_d1
+XDN QN TAN VSS tm_d1
 .ends testmux
 
 * S_n and its copies: pfet_01v8_lvt 120/0.35, 8 fingers of 15 um, well at VDD. B (the
@@ -182,16 +232,38 @@ XR1 A M VSS sky130_fd_pr__res_high_po_1p41 l=8
 XR2 A M VSS sky130_fd_pr__res_high_po_1p41 l=8
 XR3 M N VSS sky130_fd_pr__res_high_po_1p41 l=8
 XR4 M N VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR5 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR6 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR7 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR8 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR9 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR10 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR11 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR12 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR13 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR14 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR15 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR16 N B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XU12 N B VSS tm_u12
 .ends tm_ser41
+* U/12
+.subckt tm_u12 A B VSS
+XR1 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR2 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR3 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR4 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR5 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR6 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR7 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR8 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR9 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR10 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR11 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR12 A B VSS sky130_fd_pr__res_high_po_1p41 l=8
+.ends tm_u12
+* gain-1 SHORT path: 2 U + U/12 (its select a tm_sel, centred as the T41 path)
+.subckt tm_ser36s A B VSS
+XR1 A M VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR2 M N VSS sky130_fd_pr__res_high_po_1p41 l=8
+XU12 N B VSS tm_u12
+.ends tm_ser36s
+* Rin1 - Rin = 2 U + U/6, the same units in the same arrangement as fbnet's Rin1 beyond its
+* first two units: a change of Rin1 by whole units is a change of whole units here
+.subckt tm_d1 A B VSS
+XR1 A M1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR2 M1 M2 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRP0 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRP1 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRP2 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRP3 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRP4 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRP5 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
+.ends tm_d1
