@@ -17,11 +17,12 @@
 #                   schematics and the drawn core's area in the last `make signoff`
 #   make model-records  the model and hd3 benches at the four corners, then doc/model_records.md
 #                   (SNR, SNDR, average current; mk/model.mk), outside CI
-#   make mismatch   selftest, settle, wake and loops at ss_cold over 20 fixed-seed mismatch
-#                   samples (sweeps/mismatch.toml), outside CI; writes doc/mismatch.md
+#   make mismatch   selftest, settle, wake and loops at ss_cold, and the gain-1 self-test at
+#                   tt and ss_cold, over 20 fixed-seed mismatch samples (sweeps/mismatch.toml),
+#                   outside CI, on MISMATCH_JOBS cores (3); writes doc/mismatch.md
 
 CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
-BENCHES := gain settle hd3 wake offset idd ipd selftest main loops startup zerostate
+BENCHES := gain settle hd3 wake offset idd ipd selftest selftest_g1 main loops startup zerostate
 
 .PHONY: all run test tt signoff pending crossings mismatch plots area results
 all: rtl layout
@@ -46,9 +47,10 @@ crossings: rtl layout
 	-signoff run sweeps/crossings.toml --out build/signoff/crossings
 	@echo "== table: build/signoff/crossings/spec/table.md (record it in doc/crossings.md)"
 
-MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml` (ss_cold, 20 samples, every cell as its schematic), $(shell date +%F)
+MISMATCH_JOBS ?= 3
+MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml -j $(MISMATCH_JOBS)` (ss_cold; the gain-1 self-test also at tt; 20 samples, every cell as its schematic), $(shell date +%F)
 mismatch: rtl layout
-	-signoff run sweeps/mismatch.toml --out build/signoff/mismatch
+	-signoff run sweeps/mismatch.toml -j $(MISMATCH_JOBS) --out build/signoff/mismatch
 	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch/spec/values.csv \
 	  --run '$(MISMATCH_RUN)' --out doc/mismatch.md
 
