@@ -16,8 +16,8 @@ def run(tmp_path, text, *extra):
                           capture_output=True, text=True)
 
 
-def cells(out, row):
-    line = next(x for x in out.splitlines() if x.startswith(f"| {row} |"))
+def cells(out, row, corner="ss_cold"):
+    line = next(x for x in out.splitlines() if x.startswith(f"| {row} | {corner} |"))
     return [c.strip() for c in line.strip("|").split("|")]
 
 
@@ -29,7 +29,7 @@ def test_known_statistics_both_orders(tmp_path):
         res = run(tmp_path, text)
         assert res.returncode == 0, res.stderr
         c = cells(res.stdout, "settle")
-        assert c[1:] == ["4", "6", "3", "2.16", "ns"]
+        assert c[2:] == ["4", "6", "3", "2.16", "ns"]
 
 
 def test_lower_limit_worst_is_least(tmp_path):
@@ -37,7 +37,25 @@ def test_lower_limit_worst_is_least(tmp_path):
                             for i, v in enumerate([70, 62, 66]))
     res = run(tmp_path, text)
     assert res.returncode == 0, res.stderr
-    assert cells(res.stdout, "pm_dm")[2] == "62"
+    assert cells(res.stdout, "pm_dm")[3] == "62"
+
+
+def test_corners_apart(tmp_path):
+    # the same row at two corners: one line each, with that corner's samples alone
+    text = HEADER + "".join(f"selftest_gain_g1,{corner} sample {i + 1},{v},%,schematic\n"
+                            for corner, vals in (("tt", [1, 3]), ("ss_cold", [2, 6, 7]))
+                            for i, v in enumerate(vals))
+    res = run(tmp_path, text)
+    assert res.returncode == 0, res.stderr
+    assert cells(res.stdout, "selftest_gain_g1", "tt")[2:5] == ["2", "3", "2"]
+    assert cells(res.stdout, "selftest_gain_g1", "ss_cold")[2:5] == ["3", "7", "5"]
+
+
+def test_single_sample_at_one_corner_fails(tmp_path):
+    res = run(tmp_path, HEADER + "wake,ss_cold sample 1,12,ns,schematic\n"
+                                 "wake,ss_cold sample 2,13,ns,schematic\n"
+                                 "wake,tt sample 1,12,ns,schematic\n")
+    assert res.returncode == 1 and "fewer than two" in res.stderr
 
 
 def test_missing_file_fails(tmp_path):
