@@ -58,12 +58,12 @@ XBDUM 0 0 bd1 bd2 0 bd4 bd5 bd6 bd7 bd8 0 0 bias
 XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas enb core
 XOUT vdd 0 xp xn outp outn ibo eni enb outstage
 XCM vdd 0 outp outn vocm cmix ibc ipc rdy eni enb cmfb
-XFB vdd 0 inp inn rip rin rip1 rin1 vgpx vgnx outp outn fbnet
+XFB vdd 0 inp inn rip rin rip1 rin1 vgpx vgnx outp outn gsi gsb vocm fbnet
 XMUX vdd 0 vref12 rip rin rip1 rin1 vgpx vgnx seln selz selp selm gsi gsb testmux
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
 XWCM 0 outp outn cmi ibc ipc rdy eni enb cmfb_wires
 XWBIAS 0 sp sn vocm vcas ibo ibc ipc rdy bias_wires
-XWFB 0 inp inn rip rin rip1 rin1 vgpx vgnx fbnet_wires
+XWFB 0 inp inn rip rin rip1 rin1 vgpx vgnx vocm fbnet_wires
 XWMUX 0 vref12 rip rin seln selz selp selm testmux_wires
 XWENB 0 en eni enb gsel gsi gsb enbuf_wires
 * breaks
@@ -76,9 +76,9 @@ IBC 0 cmix dc 0 ac 0
 VBB bsg bsd dc 0 ac 0
 IBB 0 bsd dc 0 ac 0
 * the network's copy for C_sum and Rf Cf (normal mode, quiet except VS2P or VO2N)
-XFB2 vdd 0 inp2 inn2 rip2 rin2 rip12 rin12 vgp2 vgn2 outp2 outn2 fbnet
+XFB2 vdd 0 inp2 inn2 rip2 rin2 rip12 rin12 vgp2 vgn2 outp2 outn2 gsi gsb vocm fbnet
 XMUX2 vdd 0 vref12 rip2 rin2 rip12 rin12 vgp2 vgn2 seln selz selp selm gsi gsb testmux
-XWFB2 0 inp2 inn2 rip2 rin2 rip12 rin12 vgp2 vgn2 fbnet_wires
+XWFB2 0 inp2 inn2 rip2 rin2 rip12 rin12 vgp2 vgn2 vocm fbnet_wires
 XWMUX2 0 vref12 rip2 rin2 seln selz selp selm testmux_wires
 VS2P vgp2 0 dc 0.9 ac 0
 VS2N vgn2 0 dc 0.9 ac 0

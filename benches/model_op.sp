@@ -44,12 +44,12 @@ XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas enb core
 XOUT vddo 0 xp xn outp outn ibo eni enb outstage
 XCM vdd 0 outp outn vocm cmib ibc ipc rdy eni enb cmfb
 VMCI cmib cmi 0
-XFB vdd 0 inp inn rip rin rip1 rin1 vgp vgn outp outn fbnet
+XFB vdd 0 inp inn rip rin rip1 rin1 vgp vgn outp outn gsi gsb vocm fbnet
 XMUX vdd 0 vref12 rip rin rip1 rin1 vgp vgn seln selz selp selm gsi gsb testmux
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
 XWCM 0 outp outn cmi ibc ipc rdy eni enb cmfb_wires
 XWBIAS 0 sp sn vocm vcas ibo ibc ipc rdy bias_wires
-XWFB 0 inp inn rip rin rip1 rin1 vgp vgn fbnet_wires
+XWFB 0 inp inn rip rin rip1 rin1 vgp vgn vocm fbnet_wires
 XWMUX 0 vref12 rip rin seln selz selp selm testmux_wires
 XWENB 0 en eni enb gsel gsi gsb enbuf_wires
 * source

@@ -1,6 +1,7 @@
 * fbnet: feedback network of alder-drive.
 * Ports: VDD VSS; INP INN inputs; RIP RIN to the normal switches S_n; RIP1 RIN1 to the
-* gain-1 switches S_1; VGP VGN summing nodes; OUTP OUTN outputs.
+* gain-1 switches S_1; VGP VGN summing nodes; OUTP OUTN outputs; GSI GSB the buffered
+* range pin (GSI = GSEL, GSB its complement, from enbuf); VOCM the CM reference net.
 * Rin from each input to the normal switch S_n (in testmux) and Rf from each output,
 * crossed (OUTP -> VGN, OUTN -> VGP), ending in an always-on replica switch RSW at the
 * summing node. Every resistor is one unit, res_high_po_1p41 l=8 (2.12 kohm tt), since the
@@ -8,7 +9,7 @@
 * and tap paths use the same unit.
 * G = (Rf + Ron_r) / (Rs + Rin + Ron), Rs = 200 ohm a side from the bench, Ron the normal
 * switch, Ron_r = 2 Ron the replica (half of S_n's width, same gate drive, same 0.9 V node).
-.subckt fbnet VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN
+.subckt fbnet VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN GSI GSB VOCM
 * Rin = 2 units (4.24 kohm tt): Rs + Rin = 4.44 kohm, 8.6 nV/rtHz of thermal noise a side.
 XRI1 INP RI1 VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRI2 RI1 RIP VSS sky130_fd_pr__res_high_po_1p41 l=8
@@ -69,4 +70,32 @@ XCF2 RFBE OUTP sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 * 4 fingers of the same 15 um, gate at VSS, well at VDD.
 XRSW1 RFAE VSS VGP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.74
 XRSW2 RFBE VSS VGN VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.74
+* Cf1, the gain-1 feedback capacitor (the plan, section 7.1; the design review, R24). In
+* gain 1 (Rs + Rin1 about Rf) the divider is flat only for Rf (Cf + Cf1) = (Rs + Rin1) C_sum,
+* and with Cf alone its pole lags its zero at the crossover. Cf1 a side, from the output
+* (same sense as that side's Rf) to a node CXA (CXB) that S_C joins to the summing node in
+* gain 1 and S_H holds at VOCM in gain 2, where Cf1 only loads the output through S_H.
+* Cf1 14 x 14 um (0.40 pF tt, 0.35 ff_cold), Cf + Cf1 about 0.6 C_sum, short of the flat
+* C_sum (1.1 pF of Cf1): Rf (Cf + Cf1) is a real closed-loop pole outside the loop (R18)
+* and sets gain-1 settling, and a flatter divider raises beta at the crossover towards
+* 1/2, whose higher crossover then costs as much phase as the doublet gives back. pm_dm_g1
+* at ff_cold, the worst corner, is flat from 12 to 17 um (61.0..61.6 deg, loops_g1 bench),
+* while settle_g1 at ss_hot grows from 83 to 117 ns: 14 um keeps both rows with margin.
+XCF11 CXA OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCF12 CXB OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* S_C: pfet_01v8_lvt 40/0.35 (2 x 20 um), gate at GSB (low in gain 1), well at VDD, at the
+* quiet 0.9 V node as S_n. A third of S_n: Ron 363 ohm tt, 620 ss_cold, so Ron Cf1 = 0.15 ns
+* tt, 0.26 ns ss_cold (a pole at 600 MHz and more, over ten times the crossover). In gain 2 it
+* is off and adds its drain (the one middle diffusion, on VGP) and gate overlap to C_sum:
+* 9 fF (0.6%, pm_dm 68.85 against 68.92 deg at ff_cold); twice the width gains 0.3 deg in
+* gain 1 and costs twice that C in gain 2.
+XSC1 VGP GSB CXA VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16
+XSC2 VGN GSB CXB VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16
+* S_H: pfet_01v8_lvt 0.42/2, gate at GSI (low in gain 2), weak on purpose (hundreds of
+* kohm): it holds CX's DC at VOCM, so S_C never sees more than the output's swing coupled
+* through Cf1 and a range change finds CX at the summing node's 0.9 V; above a few MHz the
+* branch Cf1 + S_H is a resistor of hundreds of kohm on the output, not 0.4 pF of load
+* at the crossover. Differential currents of the two sides cancel at VOCM.
+XSH1 CXA GSI VOCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSH2 CXB GSI VOCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends fbnet
