@@ -1,12 +1,12 @@
 alder-drive gain_g1: differential gain in the gain-1 range, referred to the source's open-circuit voltage
 * The plan, section 7.1: gain 1 within 4% at 10 kHz. Measured from two settled DC levels
 * instead of the gain bench's 1.5 periods of a 10 kHz sine (150 us of transient): the
-* differential loop's gain is flat from DC to far above 10 kHz (its dominant pole is
-* fc_dm / T0, about 0.3..0.5 MHz with T0 40..47 dB and fc_dm 20..46 MHz in the loops_g1
-* bench, so |T| at 10 kHz is within 0.1% of T0 and 1/T moves the gain by under 0.01%),
-* and the closed loop's poles are at tens of MHz; nothing in the differential path is
-* slower, so the two settled levels give the 10 kHz gain. The source steps +0.25 V ->
-* -0.25 V differential at 2.0 us (1 ns edges); each level is read 50 ns before the next
+* differential loop gain's dominant pole is at 0.2..0.3 MHz (fc_dm over |T| at 10 kHz:
+* 19..47 MHz over 40..47 dB at the four corners in the loops_g1 bench), so |T| at 10 kHz
+* is within 0.2% of its DC value and 1/T moves the gain by under 0.01%, and the closed
+* loop's poles (Rf (Cf + Cf1) among them) are at 10 MHz and above; nothing in the
+* differential path is slower, so the two settled levels give the 10 kHz gain. The
+* source steps +0.25 V -> -0.25 V differential at 2.0 us (1 ns edges); each level is read 50 ns before the next
 * event (1.95 us, 2.95 us), after the driver has left the zero state that the operating
 * point finds (the settle bench says why). gain = (vd(1.95 us) - vd(2.95 us)) / 0.5 V,
 * the source's open-circuit step. SAR switch tracking (2 pF a side), EN high, TEST low.
