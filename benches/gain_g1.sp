@@ -6,10 +6,11 @@ alder-drive gain_g1: differential gain in the gain-1 range, referred to the sour
 * is within 0.2% of its DC value and 1/T moves the gain by under 0.01%, and the closed
 * loop's poles (Rf (Cf + Cf1) among them) are at 10 MHz and above; nothing in the
 * differential path is slower, so the two settled levels give the 10 kHz gain. The
-* source steps +0.25 V -> -0.25 V differential at 2.0 us (1 ns edges); each level is read 50 ns before the next
-* event (1.95 us, 2.95 us), after the driver has left the zero state that the operating
-* point finds (the settle bench says why). gain = (vd(1.95 us) - vd(2.95 us)) / 0.5 V,
-* the source's open-circuit step. SAR switch tracking (2 pF a side), EN high, TEST low.
+* source steps +0.25 V -> -0.25 V differential at 2.0 us (1 ns edges); each level is
+* read 50 ns before the next event (1.95 us, 2.95 us), after the driver has left the
+* zero state that the operating point finds (the settle bench says why). gain is the
+* output's step over the source's open-circuit step (0.5 V), both read at those times.
+* SAR switch tracking (2 pF a side), EN high, TEST low.
 .include benches/front.inc
 .param gsel=1
 VDD vdd 0 {vdd}
