@@ -17,6 +17,10 @@ thread each (signoff's start-up file), two at a time:
               the kit cells that the netlist lacks are added from the kit's SPICE)
     seq       benches/model_seq.sp: the sequencer's kit cells (spice/seq_cells.spice),
               enabled (its share of the enabled current) and in reset (printed alone)
+    loops_g1, settle_g1, op_g1   the same in the gain-1 range (the plan, section 7.1):
+              benches/loops_g1.sp and benches/settle_g1.sp as they are, model_op.sp with
+              GSEL = 1; the model's settling against the transistors' (agree_g1_pct) and
+              the noise into the SAR (vn_out_g1_uv) in gain 1
 Exits non-zero, printing no model figure, when a simulation fails, a figure is missing or
 unparsed, or ngspice fell back to a transient operating point.
 """
@@ -184,6 +188,42 @@ def read_sar_cap():
     raise BenchError("benches/sarload.spice: no XC1 cap_mim_m3_1")
 
 
+def with_gsel_1(text, deck):
+    """A deck's text with its range pin's parameter set to 1 (the gain-1 range) in place of 0."""
+    line = "\n.param gsel=0\n"
+    if text.count(line) != 1:
+        raise BenchError(f"{deck}: no single '.param gsel=0' line to set the gain-1 range")
+    return text.replace(line, "\n.param gsel=1\n")
+
+
+def measure_settle(wrdata, rundir):
+    """tools/settle.py on a settle deck's record in the run folder: t_settle in s."""
+    p = subprocess.run([sys.executable, str(ROOT / "tools/settle.py"), wrdata, *SETTLE_ARGS],
+                       cwd=ROOT, capture_output=True, text=True,
+                       env={**os.environ, "SIGNOFF_DIR": str(rundir)})
+    sys.stderr.write(p.stderr)
+    if p.returncode != 0:
+        raise BenchError(f"tools/settle.py could not measure {wrdata}")
+    return m.parse_figures(p.stdout, ["t_settle_ns"], "settle.py")["t_settle_ns"] * 1e-9
+
+
+def range_model(lp, op):
+    """The model in one range, from that range's loops and op figures: G0 = (Rf + Ron_r) /
+    (Rs + Rin + Ron) (Rin1 in gain 1), the slew rate and the settling of a 1.0 V step.
+    Returns (g0, sr, c_load, settle dict)."""
+    g0 = lp["rf_kohm"] / lp["rin_kohm"]
+    # slew: the pair's current a side = the tail less half the injector's current (it enters
+    # between the degeneration halves); the sink = half the output stage's supply current
+    i_pair = 0.5 * (op["i_tail_p_a"] + op["i_tail_n_a"] - op["i_inj_a"])
+    i_sink = 0.5 * op["i_outstage_a"]
+    # the falling output: its SAR cap and the feedback capacitors (Cf, and Cf1 in gain 1)
+    c_load = op["c_sar_f"] + lp["cf_pf"] * 1e-12
+    sr = m.slew_rate(i_pair, op["c_cc_f"], i_sink, c_load)
+    st = m.settle(lp["fc_dm_hz"], lp["pm_dm_deg"], lp["tau_f_ns"] * 1e-9,
+                  lp["tau_in_ns"] * 1e-9, g0, STEP, sr)
+    return g0, sr, c_load, st
+
+
 def main():
     rundir = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -200,15 +240,18 @@ def main():
     decks = {
         "loops": deck_text("benches/loops.sp", header, netlist),
         "settle": deck_text("benches/settle.sp", header, netlist),
-        "op": deck_text("benches/model_op.sp", header, netlist,
-                        [("wcc", wcc), ("lcc", lcc), ("wcs", wcs), ("lcs", lcs)]),
         "idd": deck_text("benches/idd.sp", header, netlist),
         "ipd": deck_text("benches/ipd.sp", header, netlist, kit=kit_more),
         "seq": deck_text("benches/model_seq.sp", header, netlist, netlist_too=False)
                .replace("$KIT_CELLS", str(kit_cells)),
+        "loops_g1": deck_text("benches/loops_g1.sp", header, netlist),
+        "settle_g1": deck_text("benches/settle_g1.sp", header, netlist),
     }
+    op_params = [("wcc", wcc), ("lcc", lcc), ("wcs", wcs), ("lcs", lcs)]
+    decks["op"] = deck_text("benches/model_op.sp", header, netlist, op_params)
+    decks["op_g1"] = with_gsel_1(decks["op"], "benches/model_op.sp")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {k: pool.submit(run_deck, k, v, rundir, k in ("loops", "op"))
+        jobs = {k: pool.submit(run_deck, k, v, rundir, k in ("loops", "op", "loops_g1", "op_g1"))
                 for k, v in decks.items()}
         logs = {k: j.result() for k, j in jobs.items()}
 
@@ -217,27 +260,22 @@ def main():
     idd = m.parse_figures(logs["idd"], ["idd_ma"], "idd")["idd_ma"] * 1e-3
     ipd = m.parse_figures(logs["ipd"], ["ipd_ua"], "ipd")["ipd_ua"] * 1e-6
     sq = m.parse_figures(logs["seq"], SEQ, "seq")
-    p = subprocess.run([sys.executable, str(ROOT / "tools/settle.py"), "settle.txt", *SETTLE_ARGS],
-                       cwd=ROOT, capture_output=True, text=True,
-                       env={**os.environ, "SIGNOFF_DIR": str(rundir)})
-    sys.stderr.write(p.stderr)
-    if p.returncode != 0:
-        raise BenchError("tools/settle.py could not measure the settle deck")
-    t_tr = m.parse_figures(p.stdout, ["t_settle_ns"], "settle.py")["t_settle_ns"] * 1e-9
+    t_tr = measure_settle("settle.txt", rundir)
 
     # gain: G0 = (Rf + Ron_r) / (Rs + Rin + Ron), T from the loop gain at 10 kHz
-    g0 = lp["rf_kohm"] / lp["rin_kohm"]
-    t0 = 10 ** (lp["t_dm_10k_db"] / 20)
-    gain = m.closed_loop_gain(g0, t0)
-    # slew: the pair's current a side = the tail less half the injector's current (it enters
-    # between the degeneration halves); the sink = half the output stage's supply current
+    g0, sr, c_load, st = range_model(lp, op)
     i_pair = 0.5 * (op["i_tail_p_a"] + op["i_tail_n_a"] - op["i_inj_a"])
     i_sink = 0.5 * op["i_outstage_a"]
-    c_load = op["c_sar_f"] + lp["cf_pf"] * 1e-12   # the falling output: its SAR cap and Cf
-    sr = m.slew_rate(i_pair, op["c_cc_f"], i_sink, c_load)
-    st = m.settle(lp["fc_dm_hz"], lp["pm_dm_deg"], lp["tau_f_ns"] * 1e-9,
-                  lp["tau_in_ns"] * 1e-9, g0, STEP, sr)
+    t0 = 10 ** (lp["t_dm_10k_db"] / 20)
+    gain = m.closed_loop_gain(g0, t0)
     agree = 100 * abs(st["t_settle"] - t_tr) / t_tr
+    # the gain-1 range: the same model on its own loops, op and settle decks
+    lp1 = m.parse_figures(logs["loops_g1"], LOOPS, "loops_g1")
+    op1 = m.parse_figures(logs["op_g1"], OP, "op_g1")
+    t_tr1 = measure_settle("settle_g1.txt", rundir)
+    g01, sr1, c_load1, st1 = range_model(lp1, op1)
+    gain1 = m.closed_loop_gain(g01, 10 ** (lp1["t_dm_10k_db"] / 20))
+    agree1 = 100 * abs(st1["t_settle"] - t_tr1) / t_tr1
     # offset: the systematic part at zero input, input-referred; the pair's sigma (Pelgrom)
     vos_sys = op["vod0_v"] / gain
     vos_pair = m.offset_pair_sigma(A_VT, wl_pair, NOISE_OVER_SIGNAL)
@@ -253,6 +291,8 @@ def main():
     n_q = m.quantisation(FULL_SCALE_PP, BITS)
     n_ktc = m.ktc_diff(temp, op["c_sar_f"])
     snr = m.snr_db(SIGNAL_PP, n_q + n_ktc + vn_out2)
+    vn_out2_g1 = op1["onoise_total_v"] ** 2
+    snr_g1 = m.snr_db(SIGNAL_PP, n_q + m.ktc_diff(temp, op1["c_sar_f"]) + vn_out2_g1)
     # average current: on from EN to the end of the track, the sequencer's share added
     t_on = T_WAKE + T_TRACK
     # (the ipd deck already holds the sequencer's cells in reset: its share is in ipd)
@@ -293,6 +333,20 @@ def main():
         ("tau_f_ns", lp["tau_f_ns"]), ("i_pair_ua", i_pair * 1e6), ("i_sink_ua", i_sink * 1e6),
         ("cc_pf", op["c_cc_f"] * 1e12), ("c_load_pf", c_load * 1e12),
         ("c_sar_pf", op["c_sar_f"] * 1e12), ("idd_ua", idd * 1e6), ("ipd_ua", ipd * 1e6),
+        ("t_settle_g1_model_ns", st1["t_settle"] * 1e9),
+        ("t_settle_g1_ns", t_tr1 * 1e9),
+        ("agree_g1_pct", agree1),
+        ("t_linear_g1_model_ns", st1["t_linear"] * 1e9),
+        ("t_slew_g1_model_ns", st1["t_slew"] * 1e9),
+        ("tau_slow_g1_model_ns", st1["tau_slow"] * 1e9),
+        ("slew_g1_v_per_us", sr1 * 1e-6),
+        ("gain_g1_model", gain1),
+        ("gain_g1_ideal", g01),
+        ("vn_out_g1_uv", math.sqrt(vn_out2_g1) * 1e6),
+        ("snr_g1_db", snr_g1),
+        ("fc_dm_g1_hz", lp1["fc_dm_hz"]), ("pm_dm_g1_deg", lp1["pm_dm_deg"]),
+        ("tau_in_g1_ns", lp1["tau_in_ns"]), ("tau_f_g1_ns", lp1["tau_f_ns"]),
+        ("c_load_g1_pf", c_load1 * 1e12),
     ]
     for name, value in figures:
         if not math.isfinite(value):

@@ -113,6 +113,25 @@ def test_closed_loop_with_balanced_network_is_loop_times_rf_cf():
     assert m.settle_linear(num, den) == pytest.approx(m.settle_linear(n3, d3), rel=1e-6)
 
 
+def test_closed_loop_in_gain_1():
+    # the gain-1 range (G0 = 1, beta0 = 1/2): a balanced network (Rf (Cf + Cf1) = tau_in)
+    # is again the two-pole loop times 1 / (1 + s Rf Cf); a network short of balance
+    # (tau_f < tau_in, Cf1 smaller than C_sum - Cf) puts its pole tau_p = (tau_f + tau_in)/2
+    # between the two and the network's doublet lags
+    fc, pm, tau = 30e6, 62.0, 10e-9
+    num, den, _ = m.closed_loop(fc, pm, tau, tau, 1.0)
+    n2, d2, _, _ = m.two_pole_loop(fc, pm)
+    n3, d3 = m.with_pole(n2, d2, tau)
+    assert m.settle_linear(num, den) == pytest.approx(m.settle_linear(n3, d3), rel=1e-6)
+    tau_f, tau_in = 10e-9, 16e-9
+    tau_p = (tau_f + 1.0 * tau_in) / 2.0
+    assert tau_f < tau_p < tau_in
+    wt, p2 = m.amplifier_loop(fc, pm, tau_f, tau_p)
+    wc = 2 * math.pi * fc
+    t_amp = wt / (1j * wc * (1 + 1j * wc / p2))
+    assert 180 + math.degrees(np.angle(t_amp)) > pm
+
+
 def test_closed_loop_doublet_moves_the_amplifier_margin():
     # tau_in above tau_f: the network's pole is slower than its zero, a lag at crossover, so
     # the amplifier's own loop has more margin than the PM measured; its sign matters
