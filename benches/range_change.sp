@@ -9,7 +9,8 @@ alder-drive range_change: GSEL toggled while enabled, time to 0.1% of the new ou
 * the 0.5 V step, which is 0.1% of the new value going to gain 1 and half of that going to
 * gain 2; t_settle_ns is the worse edge (t_settle_fall_ns 2 -> 1, t_settle_rise_ns 1 -> 2).
 * GSEL's source is front.inc's VGSEL, turned into a pulse at the corner's supply (.csparam
-* hands the supply to the control language).
+* hands the supply to the control language). Steps of at most 1 ns (the settle bench's
+* 0.1 ns moves t_settle by under 0.2 ns at tt, at four times the run time).
 .include benches/front.inc
 .param gsel=0
 .csparam vddc={vdd}
@@ -22,7 +23,7 @@ VSN sn0 0 0.65
 .save v(outp) v(outn) v(gsel)
 .control
 alter @vgsel[pulse] = [ 0 $&vddc 2u 1n 1n 1.499u 10u ]
-tran 0.1n 5u
+tran 0.1n 5u 0 1n
 let vd = v(outp)-v(outn)
 meas tran gs1 find v(gsel) at=2.5u
 meas tran gs2 find v(gsel) at=4.5u
