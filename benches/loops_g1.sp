@@ -1,4 +1,8 @@
 alder-drive loops_g1: the loops bench in the gain-1 range (GSEL = 1)
+* The loops deck with GSEL = 1 (the plan, section 7.1): the same breaks and figures, the
+* row pm_dm_g1 on pm_dm_deg. In gain 1 the network's copy joins Rin1 (S_1) and Cf1 (S_C)
+* to its summing node, so rin_kohm is Rs + Rin1 + Ron, cf_pf is Cf + Cf1 and tau_f_ns is
+* Rf (Cf + Cf1). The deck's text below is the loops deck's.
 * Tian double injection (voltage then current, each loop broken at one point, the rest of
 * the circuit unchanged), SAR load tracking (2 pF a side). The driver's leaf cells are wired
 * as in spice/alder_drive.spice, with its estimated wire loads; the sequencer is replaced by
@@ -47,7 +51,7 @@ XBUF1 sel0 0 0 vdd vdd seln sky130_fd_sc_hd__buf_2
 XBUF2 zero 0 0 vdd vdd selz sky130_fd_sc_hd__buf_2
 XBUF3 zero 0 0 vdd vdd selp sky130_fd_sc_hd__buf_2
 XBUF4 zero 0 0 vdd vdd selm sky130_fd_sc_hd__buf_2
-* GSEL (the range pin) from .param gsel: 0, gain 2, for the specification's rows
+* GSEL (the range pin) from .param gsel: 1, the gain-1 range
 .param gsel=1
 VGSEL gsel 0 {vdd*gsel}
 XENB vdd 0 en eni enb gsel gsi gsb enbuf
