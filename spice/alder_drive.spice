@@ -10,20 +10,23 @@
 .subckt alder_drive VDD VSS INP INN OUTP OUTN VOCM EN TEST CLK VREF12 DONE GSEL CMSEL
 + TRIM0 TRIM1 TRIM2 TRIM3
 XENB VDD VSS EN ENI ENB GSEL GSI GSB enbuf
-XBIAS VDD VSS SP SN VOCM VCAS IBO IBC IPC RDY ENI ENB bias
+XBIAS VDD VSS SP SN VOCMI VCAS IBO IBC IPC RDY ENI ENB bias
 XCORE VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS ENB core
 XOUT VDD VSS XP XN OUTP OUTN IBO ENI ENB outstage
-XCM VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY ENI ENB cmfb
+XCM VDD VSS OUTP OUTN VOCMI CMI IBC IPC RDY ENI ENB cmfb
+* the CM reference of cmfb and bias: the VOCM pin (CMSEL = 0) or the trimmed tap
+XCR VDD VSS VREF12 VOCM TRIM0 TRIM1 TRIM2 TRIM3 CMSEL ENI ENB VOCMI cmref
 XFB VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN fbnet
 XMUX VDD VSS VREF12 RIP RIN RIP1 RIN1 VGP VGN SELN SELZ SELP SELM GSI GSB testmux
 XSEQ VDD VSS CLK TEST ENI RDY SELN SELZ SELP SELM DONE seq
 * estimated wire loads (lengths in um from the floorplan, 0.1 fF/um)
 XWOUT VSS XP XN OUTP OUTN IBO ENI ENB outstage_wires
 XWCM VSS OUTP OUTN CMI IBC IPC RDY ENI ENB cmfb_wires
-XWBIAS VSS SP SN VOCM VCAS IBO IBC IPC RDY bias_wires
+XWBIAS VSS SP SN VOCMI VCAS IBO IBC IPC RDY bias_wires
 XWFB VSS INP INN RIP RIN RIP1 RIN1 VGP VGN fbnet_wires
 XWMUX VSS VREF12 RIP RIN SELN SELZ SELP SELM testmux_wires
 XWENB VSS EN ENI ENB GSEL GSI GSB enbuf_wires
+XWCR VSS VOCM VOCMI TRIM0 TRIM1 TRIM2 TRIM3 CMSEL cmref_wires
 .ends alder_drive
 
 * outstage: XP/XN 50 um to the output PMOS, outputs 100 um to the pins, bias lines 150 um
@@ -48,12 +51,12 @@ C6 RDY VSS 10f
 C7 ENI VSS 15f
 C8 ENB VSS 15f
 .ends cmfb_wires
-* bias: tail lines 150 um, VOCM 150 um (from its pin), VCAS 150 um, IBO/IBC/IPC
+* bias: tail lines 150 um, VOCMI 150 um (from cmref), VCAS 150 um, IBO/IBC/IPC
 * 200 um, RDY 200 um
-.subckt bias_wires VSS SP SN VOCM VCAS IBO IBC IPC RDY
+.subckt bias_wires VSS SP SN VOCMI VCAS IBO IBC IPC RDY
 C1 SP VSS 15f
 C2 SN VSS 15f
-C3 VOCM VSS 15f
+C3 VOCMI VSS 15f
 C4 VCAS VSS 15f
 C5 IBO VSS 20f
 C6 IBC VSS 20f
@@ -91,3 +94,15 @@ C4 GSEL VSS 20f
 C5 GSI VSS 20f
 C6 GSB VSS 20f
 .ends enbuf_wires
+* cmref: VOCM 100 um from its pin, VOCMI 150 um to cmfb (bias's run is in bias_wires),
+* TRIM0..TRIM3 and CMSEL 200 um from their pins (VREF12's branch and the enables are short
+* runs inside the cell's own edge)
+.subckt cmref_wires VSS VOCM VOCMI TRIM0 TRIM1 TRIM2 TRIM3 CMSEL
+C1 VOCM VSS 10f
+C2 VOCMI VSS 15f
+C3 TRIM0 VSS 20f
+C4 TRIM1 VSS 20f
+C5 TRIM2 VSS 20f
+C6 TRIM3 VSS 20f
+C7 CMSEL VSS 20f
+.ends cmref_wires

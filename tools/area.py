@@ -25,7 +25,7 @@ import os
 import re
 import sys
 
-ANALOG = ["core", "outstage", "cmfb", "bias", "fbnet", "testmux", "enbuf"]
+ANALOG = ["core", "outstage", "cmfb", "bias", "fbnet", "testmux", "enbuf", "cmref"]
 ROUTING = 0.15
 LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
