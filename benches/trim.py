@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""The command bench "trim" (signoff/alder_drive.toml): the trim search of the on-chip CM
+reference cmref, as a tester would make it (the plan, section 7.2; the design review, R27).
+
+At the corner (and mismatch sample) that signoff runs it at, for VREF12 = 1.176, 1.200 and
+1.224 V (the reference's +-2%):
+  1. one operating point of the whole driver with CMSEL = 1 at code 8 gives the output CM
+     error and the string's tap table (the 16 taps' voltages, same operating point);
+  2. the code is chosen from the tap table: the tap nearest to tap 8 less the error, so
+     that the output CM, which follows its reference, lands on 0.900 V (choose_code);
+  3. a transient of the driver at that code, from power-down through EN's rise, confirms
+     it: the output CM averaged once settled.
+Decks are written into $SIGNOFF_DIR from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+benches/trim_front.inc (the whole driver, its sequencer's outputs static in normal mode),
+the op deck first, then the three transients two at a time, one ngspice thread each.
+Prints `name = number`:
+  cm_trim_err_mv       worst |output CM - 0.900 V| of the three transients, at the codes chosen
+  cm_trim_step_min_mv  least step between adjacent codes' taps, over the three tap tables
+  cm_trim_step_max_mv  greatest step (a non-monotonic table gives a negative least step)
+  cm_trim_code_<case>, cm_err8_<case>_mv, cm_trim_err_<case>_mv for each case
+    (lo, nom, hi: VREF12 = 1.176, 1.200, 1.224 V)
+Exits non-zero, printing no figure, when a simulation fails, a figure is missing or
+unparsed, ngspice fell back to a transient operating point, the transient has not settled,
+or the transient's reference differs from the operating point's tap (which would mean the
+decks did not hold the same sample).
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FRONT = "benches/trim_front.inc"
+CASES = (("lo", 1.176), ("nom", 1.200), ("hi", 1.224))
+VOCM = 0.900
+CODES = 16
+NOMINAL = 8
+# transient: power-down, EN rises at 100 ns; the output CM is averaged over the last 200 ns
+# of 1.5 us, and must agree within SETTLED_MV with the 200 ns before
+T_EN = 100e-9
+T_STOP = 1.5e-6
+WINDOW = 200e-9
+SETTLED_MV = 0.2
+# the transient's reference VOCMI against the operating point's tap at the chosen code
+SAME_SAMPLE_MV = 0.1
+
+
+class BenchError(Exception):
+    pass
+
+
+def choose_code(taps, err_v, nominal=NOMINAL):
+    """The code whose tap is nearest to tap[nominal] - err_v: the output CM follows its
+    reference, so moving the reference by -err_v cancels the error measured at the nominal
+    code. taps: the 16 tap voltages by code. Ties go to the lower code. A target beyond the
+    table gives the end code (the confirming transient then shows the residual)."""
+    if len(taps) != CODES:
+        raise BenchError(f"a tap table has {len(taps)} taps, not {CODES}")
+    if not all(math.isfinite(t) for t in taps) or not math.isfinite(err_v):
+        raise BenchError("a tap or the error is not finite")
+    target = taps[nominal] - err_v
+    return min(range(CODES), key=lambda c: (abs(taps[c] - target), c))
+
+
+def steps(taps):
+    """Steps between adjacent codes' taps, in order (negative where the table falls)."""
+    return [b - a for a, b in zip(taps, taps[1:])]
+
+
+def env(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set (run through signoff)")
+    return value
+
+
+def inline(path, seen=()):
+    """A project file with its .include lines of project files inlined."""
+    path = Path(path)
+    if path in seen:
+        raise BenchError(f"{path}: includes itself")
+    out = []
+    for line in path.read_text().splitlines():
+        mm = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if mm and not mm.group(1).startswith("$") and not os.path.isabs(mm.group(1).strip("'\"")):
+            out.append(f"* .include {mm.group(1)} (inlined)")
+            out.append(inline(ROOT / mm.group(1).strip("'\""), seen + (path,)))
+            continue
+        out.append(line)
+    return "\n".join(out).replace("$ROOT", str(ROOT))
+
+
+def kit_cells(netlist, text, out):
+    """The kit's standard cells that TEXT instantiates and the netlist does not define,
+    written to OUT (empty when the netlist has them all)."""
+    have = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    used = set(re.findall(r"(sky130_fd_sc_hd__\w+)\s*$", text, re.M))
+    need = sorted(used - have)
+    blocks = {}
+    if need:
+        kitdir = Path(env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice"
+        for f in sorted(kitdir.glob("*.spice")):
+            for mm in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", f.read_text(), re.M | re.S | re.I):
+                blocks.setdefault(mm.group(1), mm.group(0))
+        missing = [c for c in need if c not in blocks]
+        if missing:
+            raise BenchError(f"kit cells not found in {kitdir}: {missing}")
+    out.write_text("\n".join(blocks[c] for c in need) + "\n")
+    return out
+
+
+def deck(title, header, netlist, kit, params, control):
+    front = inline(ROOT / FRONT)
+    lines = [title, f".include {header}", f".include {netlist}", f".include {kit}", front,
+             ".param " + " ".join(f"{k}={v}" for k, v in params), control, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def op_control():
+    """Three operating points at code 8, one a VREF12 case (alter of the source only)."""
+    lines = ["VEN en0 0 {vdd}", ".control", "set noaskquit"]
+    for name, vref in CASES:
+        lines += [f"alter vref dc={vref}", "op",
+                  "let vcm = (v(outp)+v(outn))/2",
+                  f'echo "op_{name}_cm_v = $&vcm"',
+                  "let vi = v(xdut.vocmi)",
+                  f'echo "op_{name}_vocmi_v = $&vi"',
+                  "let vr = v(vref12)",
+                  f'echo "op_{name}_vref12_v = $&vr"']
+        for c in range(CODES):
+            lines += [f"let t = v(xdut.xcr.tp{c})", f'echo "op_{name}_tap{c}_v = $&t"']
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def tran_control(name):
+    t1, t0 = T_STOP - WINDOW, T_STOP - 2 * WINDOW
+    return "\n".join([
+        f"VEN en0 0 pwl(0 0 {T_EN:g} 0 {T_EN + 1e-9:g} {{vdd}})",
+        ".save v(outp) v(outn) v(xdut.vocmi)",
+        ".control", "set noaskquit",
+        f"tran 0.5n {T_STOP:g}",
+        "let vcm = (v(outp)+v(outn))/2",
+        f"meas tran cm_end avg vcm from={t1:g} to={T_STOP:g}",
+        f"meas tran cm_before avg vcm from={t0:g} to={t1:g}",
+        f"meas tran vi_end avg v(xdut.vocmi) from={t1:g} to={T_STOP:g}",
+        f'echo "tr_{name}_cm_v = $&cm_end"',
+        f'echo "tr_{name}_cm_before_v = $&cm_before"',
+        f'echo "tr_{name}_vocmi_v = $&vi_end"',
+        ".endc"])
+
+
+def run_deck(name, text, rundir, need_op=False):
+    sp, log = rundir / f"{name}.sp", rundir / f"{name}.log"
+    sp.write_text(text)
+    with open(log, "w") as fh:
+        p = subprocess.run(["ngspice", "-b", sp.name], cwd=rundir, stdout=fh,
+                           stderr=subprocess.STDOUT, timeout=1800)
+    out = log.read_text(errors="replace")
+    if p.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {p.returncode} (see {log})")
+    for line in out.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "simulation interrupted" in low:
+            raise BenchError(f"{name}: ngspice: {line.strip()} (see {log})")
+        if need_op and "transient op" in low:
+            raise BenchError(f"{name}: no DC operating point, ngspice fell back to a "
+                             f"transient one: {line.strip()} (see {log})")
+    return out
+
+
+def figures(text, names, where):
+    """name = number lines of a log; every name must be there once, finite."""
+    got = {}
+    for mm in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M):
+        got.setdefault(mm.group(1), []).append(mm.group(2))
+    out = {}
+    for n in names:
+        vals = got.get(n, [])
+        if len(vals) != 1:
+            raise BenchError(f"{where}: {n} printed {len(vals)} times")
+        try:
+            out[n] = float(vals[0])
+        except ValueError:
+            raise BenchError(f"{where}: {n} = {vals[0]!r} is not a number")
+        if not math.isfinite(out[n]):
+            raise BenchError(f"{where}: {n} is not finite")
+    return out
+
+
+def main():
+    rundir = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    kit = kit_cells(netlist, inline(ROOT / FRONT), rundir / "trim_kit_cells.spice")
+    title = "alder-drive trim search"
+
+    op_log = run_deck("trim_op", deck(title + ": operating points at code 8", header,
+                                      netlist, kit, [("trim", NOMINAL)], op_control()),
+                      rundir, need_op=True)
+    names = []
+    for name, _ in CASES:
+        names += [f"op_{name}_cm_v", f"op_{name}_vocmi_v", f"op_{name}_vref12_v"]
+        names += [f"op_{name}_tap{c}_v" for c in range(CODES)]
+    op = figures(op_log, names, "trim_op")
+
+    result, step_all, codes, taps = [], [], {}, {}
+    for name, vref in CASES:
+        taps[name] = [op[f"op_{name}_tap{c}_v"] for c in range(CODES)]
+        if abs(op[f"op_{name}_vocmi_v"] - taps[name][NOMINAL]) > SAME_SAMPLE_MV * 1e-3:
+            raise BenchError(f"trim_op ({name}): VOCMI {op[f'op_{name}_vocmi_v']:.6f} V is not "
+                             f"tap {NOMINAL} ({taps[name][NOMINAL]:.6f} V) at code {NOMINAL}")
+        err8 = op[f"op_{name}_cm_v"] - VOCM
+        codes[name] = choose_code(taps[name], err8)
+        step_all += steps(taps[name])
+        result.append((f"cm_err8_{name}_mv", err8 * 1e3))
+
+    decks = {name: deck(f"{title}: transient at code {codes[name]}, VREF12 = {vref} V",
+                        header, netlist, kit, [("trim", codes[name]), ("vref", vref)],
+                        tran_control(name))
+             for name, vref in CASES}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {n: pool.submit(run_deck, f"trim_tran_{n}", t, rundir) for n, t in decks.items()}
+        logs = {n: j.result() for n, j in jobs.items()}
+
+    worst = 0.0
+    for name, _ in CASES:
+        tr = figures(logs[name], [f"tr_{name}_cm_v", f"tr_{name}_cm_before_v",
+                                  f"tr_{name}_vocmi_v"], f"trim_tran_{name}")
+        cm, before = tr[f"tr_{name}_cm_v"], tr[f"tr_{name}_cm_before_v"]
+        if abs(cm - before) > SETTLED_MV * 1e-3:
+            raise BenchError(f"trim_tran_{name}: the output CM has not settled "
+                             f"({before:.6f} then {cm:.6f} V)")
+        tap = taps[name][codes[name]]
+        if abs(tr[f"tr_{name}_vocmi_v"] - tap) > SAME_SAMPLE_MV * 1e-3:
+            raise BenchError(f"trim_tran_{name}: VOCMI {tr[f'tr_{name}_vocmi_v']:.6f} V against "
+                             f"the operating point's tap {codes[name]} ({tap:.6f} V)")
+        err = abs(cm - VOCM) * 1e3
+        worst = max(worst, err)
+        result += [(f"cm_trim_code_{name}", codes[name]), (f"cm_trim_err_{name}_mv", err)]
+
+    out = [("cm_trim_err_mv", worst),
+           ("cm_trim_step_min_mv", min(step_all) * 1e3),
+           ("cm_trim_step_max_mv", max(step_all) * 1e3)] + result
+    for name, value in out:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    for name, value in out:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, subprocess.TimeoutExpired, OSError) as exc:
+        print(f"benches/trim.py: {exc}", file=sys.stderr)
+        sys.exit(1)
