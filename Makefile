@@ -22,7 +22,8 @@
 #                   outside CI, on MISMATCH_JOBS cores (3); writes doc/mismatch.md
 
 CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
-BENCHES := gain settle hd3 wake offset idd ipd selftest selftest_g1 main loops startup zerostate
+BENCHES := gain settle hd3 wake offset idd ipd selftest selftest_g1 main loops startup zerostate \
+           wake_cmref ipd_cmref trim
 
 .PHONY: all run test tt signoff pending crossings mismatch plots area results
 all: rtl layout
