@@ -17,8 +17,9 @@
 #                   schematics and the drawn core's area in the last `make signoff`
 #   make model-records  the model and hd3 benches at the four corners, then doc/model_records.md
 #                   (SNR, SNDR, average current; mk/model.mk), outside CI
-#   make mismatch   selftest, settle, wake and loops at ss_cold, and the gain-1 self-test at
-#                   tt and ss_cold, over 20 fixed-seed mismatch samples (sweeps/mismatch.toml),
+#   make mismatch   selftest, settle, wake and loops at ss_cold, the gain-1 self-test at tt
+#                   and ss_cold, and the CM reference's trim search at tt, over 20 fixed-seed
+#                   mismatch samples (sweeps/mismatch.toml),
 #                   outside CI, on MISMATCH_JOBS cores (3); writes doc/mismatch.md
 
 CONFIGS := signoff/alder_drive.toml signoff/headroom.toml
@@ -49,7 +50,7 @@ crossings: rtl layout
 	@echo "== table: build/signoff/crossings/spec/table.md (record it in doc/crossings.md)"
 
 MISMATCH_JOBS ?= 3
-MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml -j $(MISMATCH_JOBS)` (ss_cold; the gain-1 self-test also at tt; 20 samples, every cell as its schematic), $(shell date +%F)
+MISMATCH_RUN ?= `signoff run sweeps/mismatch.toml -j $(MISMATCH_JOBS)` (ss_cold; the gain-1 self-test and the trim search at tt; 20 samples, every cell as its schematic), $(shell date +%F)
 mismatch: rtl layout
 	-signoff run sweeps/mismatch.toml -j $(MISMATCH_JOBS) --out build/signoff/mismatch
 	$(PYTHON) tools/mismatch_table.py build/signoff/mismatch/spec/values.csv \

@@ -78,3 +78,18 @@ def test_not_a_sample_fails(tmp_path):
 def test_single_sample_fails(tmp_path):
     res = run(tmp_path, HEADER + "wake,ss_cold sample 1,12,ns,schematic\n")
     assert res.returncode == 1
+
+
+def test_listed_row_gives_every_sample_in_order(tmp_path):
+    text = HEADER + "".join(f"cm_trim_err,tt sample {n},{v},mV,schematic\n"
+                            for n, v in [(2, 1.5), (1, 0.25), (3, 2.75)])
+    res = run(tmp_path, text, "--list", "cm_trim_err")
+    assert res.returncode == 0, res.stderr
+    assert cells(res.stdout, "cm_trim_err", "tt")[2:] == ["3", "2.75", "1.5", "1.25", "mV"]
+    assert "| 0.25 | 1.5 | 2.75 |" in res.stdout
+
+
+def test_repeated_sample_fails(tmp_path):
+    text = HEADER + "settle,ss_cold sample 1,1,ns,schematic\nsettle,ss_cold sample 1,2,ns,schematic\n"
+    res = run(tmp_path, text)
+    assert res.returncode != 0

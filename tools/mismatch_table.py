@@ -16,7 +16,8 @@ class TableError(Exception):
 
 
 def read_values(path):
-    """Rows of values.csv (row, where, value, unit, netlist) -> {(row, corner): (unit, [values])}.
+    """Rows of values.csv (row, where, value, unit, netlist) -> {(row, corner): (unit, [values])},
+    the values in sample order.
 
     Every line must name a sample ("CORNER sample N") and hold a finite number; a missing
     file, a missing column, an unparsed value or a row with fewer than two samples fails."""
@@ -42,9 +43,14 @@ def read_values(path):
                 raise TableError(f"{path}:{lineno}: value is not finite")
             key = (rec["row"], where.group("corner"))
             unit, values = rows.setdefault(key, (rec["unit"], []))
-            values.append(value)
+            values.append((int(where.group("n")), value))
     if not rows:
         raise TableError(f"{path}: no rows")
+    for key, (unit, values) in rows.items():
+        numbers = [n for n, _ in values]
+        if len(set(numbers)) != len(numbers):
+            raise TableError(f"{path}: row {key[0]} at {key[1]} repeats a sample")
+        rows[key] = (unit, [v for _, v in sorted(values)])
     for (name, corner), (_, values) in rows.items():
         if len(values) < 2:
             raise TableError(f"{path}: row {name} at {corner} has fewer than two samples")
@@ -65,6 +71,8 @@ def main(argv=None):
     ap.add_argument("--run", required=True, help="the run that made the values (command, date)")
     ap.add_argument("--min-rows", default="pm_dm,pm_cm,pm_bias",
                     help="rows whose worst is the least value (lower limits)")
+    ap.add_argument("--list", default="cm_trim_err",
+                    help="rows whose every sample is also listed, in sample order")
     ap.add_argument("--out", default="-", help="output file (default: stdout)")
     args = ap.parse_args(argv)
     try:
@@ -84,6 +92,14 @@ def main(argv=None):
         worst, mean, sigma = stats(values, name not in low)
         lines.append(f"| {name} | {corner} | {len(values)} | {worst:.4g} | {mean:.4g} | {sigma:.3g}"
                      f" | {unit} |")
+    listed = [x for x in args.list.split(",") if x]
+    for (name, corner), (unit, values) in rows.items():
+        if name not in listed:
+            continue
+        lines += ["", f"{name} at {corner}, each sample ({unit}, samples 1..{len(values)}):", "",
+                  "| " + " | ".join(str(i + 1) for i in range(len(values))) + " |",
+                  "|" + "---|" * len(values),
+                  "| " + " | ".join(f"{v:.4g}" for v in values) + " |"]
     text = "\n".join(lines) + "\n"
     if args.out == "-":
         sys.stdout.write(text)
