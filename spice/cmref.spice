@@ -13,13 +13,17 @@
 * (3.77 at 1.176 V, 3.92 at 1.224 V): under 4 mV at every VREF12 case, so the half-step
 * error stays under 2 mV. Range from code 8: -8 steps (-30.8 mV), +7 steps (+26.9 mV,
 * +26.4 at VREF12 = 1.176 V), for VREF12 +-2% (+-18 mV at the tap), the CM error
-* amplifier's offset (2.7 mV sigma at the output CM, 8.1 mV at 3 sigma), the string's
-* own mismatch and the CM loop's residual (under 1.5 mV).
+* amplifier's offset as the plan puts it (2.7 mV sigma at the output CM, 8.1 mV at
+* 3 sigma), the string's own mismatch and the CM loop's residual (2.4..3.0 mV at code 8
+* over the corners). The whole CM loop's offset is larger: 9.2 mV sigma at tt (trim
+* search, 20 samples, `signoff sim sweeps/mismatch.toml trim --corner tt`, 2026-12-23),
+* which no 16 codes of at most 4 mV can cover.
 * String current: 312 U = 611 kohm tt, 532 kohm ff_cold: 2.0 uA tt, 2.3 uA at
 * VREF12 = 1.224 V on ff_cold, under the 10 uA allowed, and only while enabled with
-* CMSEL = 1 (foot). Unit mismatch (2.06 %.um/sqrt(w l)) 3.5% a unit: the 3/4 tap's ratio
-* 0.433 x 3.5% / sqrt(312) = 0.09% sigma (0.8 mV), a step 3.5% (0.13 mV) sigma: every step
-* positive by far more than 3 sigma.
+* CMSEL = 1 (foot). Unit mismatch: 3.5% a unit by the body's 2.06 %.um/sqrt(w l), 6.6% as
+* simulated with its heads (the same 20-sample run: tap 8 at 1.46 mV sigma, the steps of
+* the three tables 3.30..4.48 mV): every step positive by more than 10 sigma, but the
+* largest step of a sample over 4 mV at VREF12 = 1.224 V.
 * Settling at wake: tap Thevenin 312 U x 3/16 = 115 kohm tt (124 ss_cold), the tree's four
 * switches 4 x 12 kohm at ss_cold and the CMSEL switch 6 kohm, into about 0.15 pF (cmfb's
 * 2/4 input, bias's 20/0.5 replica, 300 um of wire): tau about 27 ns. In power-down the
