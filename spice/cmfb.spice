@@ -32,21 +32,29 @@ XMEA2 E2 VCMS ET VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * NMOS cascodes (lvt 2/0.5) lift the amplifier's output resistance: DC CM loop gain >= 50 dB.
 XMEC1 E1C IBC E1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEC2 EO IBC E2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS mirror load, pfet_01v8_lvt 1.5/1 at 5 uA: the mirror balances (EO = E1C) where MINJ
-* (7/1, 4.7 times the load's W/L) carries about 23 uA, mid-way in the injection the loop
-* needs: 19.7 uA at ff, 1.62 V, 125 C, res low, 36.8 uA at ss, 1.62 V, -40 C, res low (loops
-* operating point, 2026-12-22). Away from balance the mirror's VSD differs on its two
-* sides, and gds(load) x dVSD / gm(pair) is the CM error; the load's gds is highest and the
-* amplifier's gain lowest (12 at 125 C: gm 29 uS, gds 2.3 uS) where the injection is least.
-* With 1/1 (balance at 35 uA) EO sat 155 mV above E1C at ff, 1.62 V, 125 C and the output
-* CM 7.2 mV low; with 1.5/1 it is 1.5 mV low there and 1.1 mV high at ss, 1.62 V, -40 C.
-* A cascoded load (lvt 4/1 under 4/0.5) left 4.5 mV there: the 0.58 V between EO and VDD
-* at 1.62 V held both devices near the edge of saturation, and its mirror pole cost pm_cm
-* 1.2..1.5 deg. The error pair's tail from the tail line (IBC tracking I_R) halved the
-* tail at 125 C, the pair's cascode gate fell with IBC RCB, the pair went to triode (gm
-* 8.7 uS) and pm_cm fell to 41.9 deg there.
-XMEP1 E1C E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMEP2 EO E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* PMOS mirror load, pfet_01v8_lvt at W/L = 1.5 (3/2, below) and 5 uA: it balances (EO =
+* E1C) where MINJ (7/1, 4.7 times the load's W/L) carries about 23 uA, mid-way in the
+* injection the loop needs: 19.7 uA at ff, 1.62 V, 125 C, res low, 36.8 uA at ss, 1.62 V,
+* -40 C, res low (loops operating point, 2026-12-22). Away from balance the mirror's VSD
+* differs on its two sides, and gds(load) x dVSD / gm(pair) is the CM error; the load's
+* gds is highest and the amplifier's gain lowest (12 at 125 C: gm 29 uS, gds 2.3 uS) where
+* the injection is least. With 1/1 (balance at 35 uA) EO sat 155 mV above E1C at ff, 1.62
+* V, 125 C and the output CM 7.2 mV low; with 1.5/1 it is 1.5 mV low there and 1.1 mV high
+* at ss, 1.62 V, -40 C. A cascoded load (lvt 4/1 under 4/0.5) left 4.5 mV there: the 0.58
+* V between EO and VDD at 1.62 V held both devices near the edge of saturation, and its
+* mirror pole cost pm_cm 1.2..1.5 deg. The error pair's tail from the tail line (IBC
+* tracking I_R) halved the tail at 125 C, the pair's cascode gate fell with IBC RCB, the
+* pair went to triode (gm 8.7 uS) and pm_cm fell to 41.9 deg there.
+* Load area (the plan, section 7.2; the design review, R27): the load's threshold mismatch
+* reaches the output CM as gm(load)/gm(pair) times itself, and at 1.5/1 it was most of the
+* CM loop's offset: 9.3 mV sigma at the output CM at tt (20 samples), which the trimmed
+* reference's 16 codes can't cover. 3/2 (the same W/L, four times the area): 5.2 mV sigma,
+* every sample trimmed within 1.8 mV; pm_cm 65.2 deg at ff_cold against 67.2 with 1.5/1
+* (its gate capacitance lowers the mirror pole); 6/4 gave 4.1 mV but 58.5 deg there
+* (trim bench in `signoff sim sweeps/mismatch.toml trim --corner tt` and loops bench,
+* 2026-12-23).
+XMEP1 E1C E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMEP2 EO E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Injector: pfet_01v8_lvt 7/1; Cgs about 40 fF, so CC_CM >= 40 Cgs holds. With the tails
 * from bias's servo it carries 24..26% of the tail current (loops bench, four corners).
 XMINJ CMI EO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
