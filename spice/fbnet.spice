@@ -60,12 +60,13 @@ XRFBP1 RFB4 RFBE VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRFBP2 RFB4 RFBE VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRFBP3 RFB4 RFBE VSS sky130_fd_pr__res_high_po_1p41 l=8
 * Cf across each Rf: Rf Cf = (Rs + Rin + Ron) C_sum cancels the summing-node pole, and
-* Rf Cf is then a real closed-loop pole outside the loop. C_sum is about 1.6 pF tt, most of
-* it the pair's gates, which do not follow the cap corner: Cf 19.5 x 19.5 um (0.73 pF tt)
-* puts Rf Cf within -19% (ff_cold) .. +13% (ss_cold) of (Rs + Rin + Ron) C_sum. A smaller
-* Cf lets the lag at ff_cold ring after slewing; a larger one slows the ss corners.
-XCF1 RFAE OUTN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-XCF2 RFBE OUTP sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+* Rf Cf is then a real closed-loop pole outside the loop. C_sum is about 1.65 pF tt, most of
+* it the pair's gates, which do not follow the cap corner, with S_n, S_1 and the test
+* switch: Cf 20 x 20 um (0.77 pF tt) puts Rf Cf within -17% (ff_cold) .. +15% (ss_cold) of
+* (Rs + Rin + Ron) C_sum. A smaller Cf lets the lag at ff_cold overshoot after slewing,
+* which the model does not follow; a larger one slows the ss corners.
+XCF1 RFAE OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCF2 RFBE OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Replica switches RSW, always on: half of S_n (pfet_01v8_lvt 120/0.35, 8 x 15 um) in
 * 4 fingers of the same 15 um, gate at VSS, well at VDD.
 XRSW1 RFAE VSS VGP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.74
