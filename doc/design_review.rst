@@ -245,17 +245,30 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - GSEL = 1 with today's CC, RZ and Cf: pm_dm about 59.2 deg tt, 54.5 deg ff_cold
        (the model's loop equations); a capacitor across Rin1 makes it worse.
      - serious
-     - Not built yet: the gain-1 range (GSEL) comes with the modes, after this margin work.
-       Its plan: a switched Cf1 of about C_sum - Cf at the summing-node end in gain 1.
-     - Not built yet (row pm_dm_g1 at every corner, with the modes); listed in
-       signoff/pending.
+     - Cf1 a side (cap_mim 14 x 14 um, 0.40 pF tt) from the output to a node that S_C
+       (pfet lvt 40/0.35, gate GSB) joins to the summing node in gain 1 and a weak S_H
+       (0.42/2, gate GSI) holds at the CM reference in gain 2; no switch at a Miller node or
+       in series with the outputs. Not the plan's C_sum - Cf (about 1 pF): the margin peaks
+       near 0.5 pF as beta at the crossover rises towards 1/2, and Rf (Cf + Cf1) slows
+       gain-1 settling (design failures, 77 to 79). Without Cf1 pm_dm_g1 was 57.5 deg at
+       ff_cold.
+     - Row pm_dm_g1 (loops_g1) at every corner: 61.6 deg at ff_cold, the least, in
+       ``signoff sim ... model --corner ff_cold`` of 2026-12-23; planted fault
+       circuit_cf1_phase (Cf1's selects on the wrong phases of GSEL: pm_dm_g1 57.5 deg at
+       ff_cold). Rows gain_g1, settle_g1, settle_g1_margin, hd3_g1, hd3_g1_margin,
+       range_change, model_settle_g1 and vn_out_g1_uv judge the rest of the range.
    * - R25
      - In gain 1 a half-width S_1 against the full-width test switch would leave a test-gain
        error of 1.24% tt and 1.87% ss_cold.
      - serious
-     - Not built yet, with the gain-1 range: S_1 a full copy of S_n, Rin1 centred on the
-       Ron/Rf residue.
-     - Not built yet (rows selftest_gain_g1 and selftest_zero_g1, with the modes).
+     - S_1 a full copy of S_n behind Rin1 (4 + 1/6 units, centred on the Ron/Rf residue and
+       the loop's 1/T); the self-test's gain-1 tap paths copy the gain-2 paths and add
+       Rin1 - Rin at the string side, selected by kit NAND gates of the selects and GSEL, so
+       no switch enters a path. S_1's capacitance at the summing node moved model_settle at
+       ff_cold (design failures, 80): Cf re-centred at 20 x 20 um.
+     - Rows selftest_gain_g1 and selftest_zero_g1 (selftest_g1) at every corner; the gain-1
+       self-test over 20 mismatch samples at tt and ss_cold in ``make mismatch``
+       (doc/mismatch.md).
    * - R26
      - The self-test's yield budget left out the resistor mismatch and the offset's weight:
        at the plan's targets about 4% of samples fail.
@@ -271,15 +284,28 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - A trim code chosen from the reference string alone cannot absorb the CM error
        amplifier's offset (about 2.7 mV sigma at the output CM).
      - serious
-     - Not built yet, with the trimmed CM reference (CMSEL, TRIM): the code is to be chosen
-       from the whole driver's output CM and confirmed by a transient, steps 2 to 4 mV.
-     - Not built yet (trim search, rows cm_trim_err_mv and cm_trim_step_mv, with the modes).
+     - The trim search (bench trim) picks the code from the whole driver's output CM: one
+       operating point at code 8, the tap table in the decoder's order, a transient at the
+       chosen code, for VREF12 = 1.176, 1.200 and 1.224 V. The whole CM loop's offset was
+       9.3 mV sigma, not 2.7 (five of 20 samples out of range): cmfb's mirror load went from
+       1.5/1 to 3/2, 5.2 mV sigma (design failures, 75). Steps 3.77..3.92 mV nominal; under
+       mismatch the largest step of a sample exceeds 4 mV (design failures, 76; listed in
+       signoff/pending).
+     - Rows cm_trim_err, cm_trim_step_min and cm_trim_step_max (trim) at every corner;
+       the trim search over 20 mismatch samples at tt in ``make mismatch``
+       (doc/mismatch.md); planted fault circuit_trim_bit_order (TRIM0 and TRIM1 swapped in
+       the decoder: step min -3.92 mV at tt).
    * - R28
      - With CMSEL = 1 in power-down the reference input would float up to VREF12 and lift
        the bias replica's source across off devices.
      - minor
-     - Not built yet, with the trimmed CM reference: CMSEL gated with the enable.
-     - Not built yet (ipd with CMSEL = 1 and 0, with the modes).
+     - CMSEL gated with the enable in cmref (CSI = CMSEL AND EN, kit inverter and NOR2): in
+       power-down the pin path is on and the string's foot is off whatever CMSEL is.
+     - Row ipd_cmref (ipd_cmref bench, ff, 125 C): the power-down current with CMSEL = 1
+       less that with CMSEL = 0, at most 5 nA; 1.73 nA, the CMSEL pin's own kit-cell
+       leakage at its other level (VREF12 2.29 nA and VOCMI 0.900 V in both states). The
+       exact "no higher" is not met by that leakage; listed in signoff/pending. Row
+       wake_cmref (wake with CMSEL = 1 at code 8).
    * - Second review, case 1
      - Both outputs at VSS: Rf holds the summing nodes low, pair and tails collapse, the
        bias stays healthy.

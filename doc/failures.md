@@ -369,3 +369,74 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    against 3.4..4.7 at other widths; the hvt 0.42/0.5 fails BSIM parameter checks at ss
    (Dsub and Pclm negative). Fix: the header drawn as pfet_01v8_hvt 320/0.15 in 4 um
    fingers, should it be taken up.
+70. **Trim search's same-sample check failed at ff_cold** (nominal models): the transient's
+   tap table differed from the operating point's by 76..84 uV against the check's 0.02 mV. Cause: the second and third operating points start from the previous VREF12
+   case's solution and stop within ngspice's tolerance, which shifts a whole table; the
+   steps agree within a microvolt. Fix: the check compares the tables' steps (another
+   mismatch draw moves a step by 0.13 mV sigma), not the taps.
+71. **A tap table read from the string's own nodes hid a decoder fault.** With
+   TRIM0 and TRIM1 swapped in the tree the string is still monotonic, and the codes chosen
+   at tt (12, 7, 3) are symmetric in those bits, so even the residual error row passed.
+   Fix: the table by code is the string's taps in the order the decoder selects them,
+   the map taken from a cheap deck of cmref alone (an operating point at each code).
+72. **A table of VOCMI at every code from the whole driver was too slow**: 48 operating points,
+   or a DC sweep of a code source into the trim pins, cost 37..53 CPU-s more a corner
+   (about 1 s an operating point); with reltol 1e-6 for exact steps the operating points
+   fell back to transient ones (4 min). Fix: the decoder's map from the cheap deck, the
+   taps from the one operating point at code 8 (about 40 CPU-s a corner in all).
+73. **ipd_cmref as two transients failed**: two transients in one run (CMSEL altered
+   between them) and two drivers in one deck both failed; the second Icarus co-simulation
+   reported 0 inputs and outputs (one d_cosim instance a run). Fix: the deck runs on the trim search's front, the sequencer's
+   outputs static at their power-down levels in its own kit buffers (the Icarus model draws
+   no current); the ipd deck's leakage cells XSEQC are kept.
+74. **The trim search's 1.5 us transient was short at ff_cold**: the output CM still moved
+   0.09 mV between the last two 200 ns windows and VOCMI sat 0.1 mV from its tap. Fix: 2 us.
+75. **Trim search under mismatch: 5 of 20 samples out of range** (tt, `signoff sim
+   sweeps/mismatch.toml trim --corner tt -j 1`, 2026-12-23): they ended 3.4..8.9 mV from
+   0.900 V (mean 2.67, the other 15 within 1.93 mV). Cause: the output CM at code 8 moves 9.3 mV sigma (the CM
+   loop's own offset, output CM less VOCMI, 9.15 mV sigma; the tap 1.46 mV), not the
+   2.7 mV of the plan: with VREF12 at -2% or +2% those samples need more than the +26.4 or
+   -30.8 mV that 16 codes of at most 4 mV give. The CM error amplifier's PMOS mirror load
+   (lvt 1.5/1, 5 uA a side) is most of it: with the load at 6/4 (16 times the area, same
+   W/L; a scratch copy) the same 20 samples move 4.1 mV sigma and all trim within 2.01 mV,
+   but pm_cm at ff_cold falls to 58.5 deg (loops bench on that copy). Fix: the load at
+   3/2 (four times the area, same W/L): 5.2 mV sigma, all 20 samples trimmed within
+   1.77 mV; pm_cm 65.2 deg at ff_cold (67.2 before), 61.4 at the crossing ff, 1.62 V,
+   125 C, res low.
+76. **Trim steps over 4 mV under mismatch**: the same run gives steps of 3.30..4.48 mV, the
+   largest over 4 mV in every sample at VREF12 = 1.224 V (nominal 3.77..3.92 at every corner). Cause: the
+   res_high_po_0p35 l=1 unit mismatches 6.6% with its heads as simulated (tap 8 at 1.46 mV
+   sigma), not the body's 3.5%; and the plan's range (+27 mV in 7 steps above code 8) needs
+   a 3.86 mV step, which leaves no room for the step's own spread under 4 mV. Not fixed:
+   the rows judge the nominal table; halving the spread of the 15 step units (2s2p of the
+   same unit, ratio kept) would still leave about 4.2 mV.
+77. **The gain-1 loop missed its margin without Cf1.** pm_dm_g1 57.5 deg at ff_cold (61.1 tt,
+   65.3 ss_hot, 71.1 ss_cold; loops_g1, 2026-12-23). Cause: with Rin1 about Rf the
+   feedback divider is flat only for Rf Cf = (Rs + Rin1) C_sum, i.e. Cf = C_sum; with Cf
+   alone (0.64 pF ff_cold, C_sum 1.64 pF) its pole lags its zero at the 41 MHz crossover
+   (the design review, R24). Fix: Cf1 a side from the output to a node that S_C joins to
+   the summing node in gain 1 and S_H holds at VOCM in gain 2 (fbnet).
+78. **Cf1 at the plan's C_sum - Cf would not serve.** The flat divider asks for Cf + Cf1 =
+   C_sum, about 1.05 pF of Cf1 at tt (the plan's "about 0.3 pF" is not C_sum - Cf: 1.6 -
+   0.73 = 0.87 pF before Cf1's own switch adds to C_sum). Swept at ff_cold (S_C 40 um):
+   Cf1 12 / 17 / 21.6 um gave pm_dm_g1 61.0 / 61.6 / 60.2 deg, so the margin peaks near
+   0.5 pF and falls as beta at the crossover rises towards 1/2 (crossover 45 -> 56 MHz).
+   And Rf (Cf + Cf1) is a real closed-loop pole outside the loop: at 17 um settle_g1 was
+   116.6 ns at ss_hot against the 110 ns margin row (87.3 ns at 14 um, 82.6 at 12 um).
+   Fix: Cf1 14 x 14 um (0.40 pF tt): pm_dm_g1 61.5 deg ff_cold, settle_g1 87.3 ns ss_hot,
+   90.9 ns ss_cold.
+79. **A wider Cf1 switch buys little.** S_C at 20 / 40 / 80 um (Cf1 17 um) gave pm_dm_g1
+   60.9 / 61.6 / 61.9 deg at ff_cold and added 0 / 9 / 18 fF to C_sum in gain 2 (pm_dm
+   68.92 -> 68.85 -> 68.72 deg at ff_cold): its on-state gate capacitance adds to C_sum in
+   gain 1 as much as its Ron costs. Kept at 40 um (Ron Cf1 0.15 ns tt, 0.26 ns ss_cold).
+80. **model_settle missed at ff_cold once S_1 was in** (model bench, ff_cold, 2026-12-23:
+   16.98% with S_1, 19.24% with Cf1's switches too, against 15; 7.0% before). Cause: S_1's
+   and S_C's capacitance raised C_sum by about 4%, so Rf Cf sat 21% under (Rs + Rin) C_sum at
+   ff_cold; after slewing the summing node's charge left a 3.2 mV overshoot (1.4 mV before)
+   that decays with about 5.5 ns, and the 0.1% time moved out along it (transistors 35.8 ns,
+   model 28.9 ns). A 0.1 V step shows no overshoot: it is the slewing's charge, which the
+   model's ramp-then-linear step does not carry. Removing S_1 on a scratch copy gave
+   33.9 ns, removing Rin1 alone changed nothing. Cf 20.5 x 20.5 um: 3.2% at ff_cold but
+   settle 62.2 ns at tt (the tail's crossing moved the other way). Fix: Cf 20 x 20 um
+   (0.77 pF tt): model_settle 8.7% ff_cold, 5.6 tt, 7.2 ss_hot, 5.7 ss_cold; settle 31.7 ns
+   ff_cold, 57.0 tt, 94.8 ss_hot, 73.6 ss_cold; the half-Cf fault re-cut to 14.14 um.
