@@ -61,13 +61,13 @@ XBIAS vdd 0 sp sn vocm vcas ibo ibc ipc rdy eni enb bsd bsg bias_core
 XBDUM 0 0 bd1 bd2 0 bd4 bd5 bd6 bd7 bd8 0 0 bias
 XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas enb core
 XOUT vdd 0 xp xn outp outn ibo eni enb outstage
-XCM vdd 0 outp outn vocm cmix ibc ipc rdy eni enb cmfb
-XFB vdd 0 inp inn rip rin rip1 rin1 vgpx vgnx outp outn gsi gsb vocm fbnet
+XCM vdd 0 outp outn vocm cmix ibc ipc rdy eni enb vcms cmfb
+XFB vdd 0 inp inn rip rin rip1 rin1 vgpx vgnx outp outn gsi gsb vcms fbnet
 XMUX vdd 0 vref12 rip rin rip1 rin1 vgpx vgnx seln selz selp selm gsi gsb testmux
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
 XWCM 0 outp outn cmi ibc ipc rdy eni enb cmfb_wires
 XWBIAS 0 sp sn vocm vcas ibo ibc ipc rdy bias_wires
-XWFB 0 inp inn rip rin rip1 rin1 vgpx vgnx vocm fbnet_wires
+XWFB 0 inp inn rip rin rip1 rin1 vgpx vgnx vcms fbnet_wires
 XWMUX 0 vref12 rip rin seln selz selp selm testmux_wires
 XWENB 0 en eni enb gsel gsi gsb enbuf_wires
 * breaks
@@ -110,7 +110,7 @@ XLOAD vddl 0 outp outn trk cp cn sarload
 .nodeset v(xbias.rr)=1.098 v(xbias.rd)=0.459 v(xbias.pk)=0.661 v(xbias.rsn)=0.355
 .nodeset v(xbias.vm)=0.576 v(xbias.x)=0
 .nodeset v(xcm.eo)=0.943 v(xcm.e1c)=0.930 v(xcm.e1)=0.590 v(xcm.e2)=0.591 v(xcm.et)=0.135
-.nodeset v(xcm.vcms)=0.9 v(xcm.ebd)=0.711 v(xout.vbn)=0.778 v(xout.snkp)=0.327 v(xout.snkn)=0.327
+.nodeset v(vcms)=0.9 v(xcm.ebd)=0.711 v(xout.vbn)=0.778 v(xout.snkp)=0.327 v(xout.snkn)=0.327
 .control
 op
 let ishare = 100*@m.xcm.xminj.msky130_fd_pr__pfet_01v8_lvt[id]/(2*@m.xbias.xmtp.msky130_fd_pr__nfet_01v8[id])

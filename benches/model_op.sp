@@ -42,14 +42,14 @@ VMSP spb sp 0
 VMSN snb sn 0
 XCORE vdd 0 vgp vgn xp xn outp outn sp sn cmi vcas enb core
 XOUT vddo 0 xp xn outp outn ibo eni enb outstage
-XCM vdd 0 outp outn vocm cmib ibc ipc rdy eni enb cmfb
+XCM vdd 0 outp outn vocm cmib ibc ipc rdy eni enb vcms cmfb
 VMCI cmib cmi 0
-XFB vdd 0 inp inn rip rin rip1 rin1 vgp vgn outp outn gsi gsb vocm fbnet
+XFB vdd 0 inp inn rip rin rip1 rin1 vgp vgn outp outn gsi gsb vcms fbnet
 XMUX vdd 0 vref12 rip rin rip1 rin1 vgp vgn seln selz selp selm gsi gsb testmux
 XWOUT 0 xp xn outp outn ibo eni enb outstage_wires
 XWCM 0 outp outn cmi ibc ipc rdy eni enb cmfb_wires
 XWBIAS 0 sp sn vocm vcas ibo ibc ipc rdy bias_wires
-XWFB 0 inp inn rip rin rip1 rin1 vgp vgn vocm fbnet_wires
+XWFB 0 inp inn rip rin rip1 rin1 vgp vgn vcms fbnet_wires
 XWMUX 0 vref12 rip rin seln selz selp selm testmux_wires
 XWENB 0 en eni enb gsel gsi gsb enbuf_wires
 * source
@@ -77,7 +77,7 @@ XRN rn 0 0 sky130_fd_pr__res_high_po_0p69 l=4
 .nodeset v(xbias.rr)=1.098 v(xbias.rd)=0.459 v(xbias.pk)=0.661 v(xbias.rsn)=0.355
 .nodeset v(xbias.vm)=0.576 v(xbias.x)=0
 .nodeset v(xcm.eo)=0.943 v(xcm.e1c)=0.930 v(xcm.e1)=0.590 v(xcm.e2)=0.591 v(xcm.et)=0.135
-.nodeset v(xcm.vcms)=0.9 v(xcm.ebd)=0.711 v(xout.vbn)=0.778 v(xout.snkp)=0.327 v(xout.snkn)=0.327
+.nodeset v(vcms)=0.9 v(xcm.ebd)=0.711 v(xout.vbn)=0.778 v(xout.snkp)=0.327 v(xout.snkn)=0.327
 .control
 * KLU breaks .noise: the sparse solver for every analysis here
 option sparse

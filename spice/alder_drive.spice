@@ -13,17 +13,17 @@ XENB VDD VSS EN ENI ENB GSEL GSI GSB enbuf
 XBIAS VDD VSS SP SN VOCMI VCAS IBO IBC IPC RDY ENI ENB bias
 XCORE VDD VSS VGP VGN XP XN OUTP OUTN SP SN CMI VCAS ENB core
 XOUT VDD VSS XP XN OUTP OUTN IBO ENI ENB outstage
-XCM VDD VSS OUTP OUTN VOCMI CMI IBC IPC RDY ENI ENB cmfb
-* the CM reference of cmfb, bias and Cf1's hold: the VOCM pin (CMSEL = 0) or the trimmed tap
+XCM VDD VSS OUTP OUTN VOCMI CMI IBC IPC RDY ENI ENB VCMS cmfb
+* the CM reference of cmfb and bias: the VOCM pin (CMSEL = 0) or the trimmed tap
 XCR VDD VSS VREF12 VOCM TRIM0 TRIM1 TRIM2 TRIM3 CMSEL ENI ENB VOCMI cmref
-XFB VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN GSI GSB VOCMI fbnet
+XFB VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN GSI GSB VCMS fbnet
 XMUX VDD VSS VREF12 RIP RIN RIP1 RIN1 VGP VGN SELN SELZ SELP SELM GSI GSB testmux
 XSEQ VDD VSS CLK TEST ENI RDY SELN SELZ SELP SELM DONE seq
 * estimated wire loads (lengths in um from the floorplan, 0.1 fF/um)
 XWOUT VSS XP XN OUTP OUTN IBO ENI ENB outstage_wires
 XWCM VSS OUTP OUTN CMI IBC IPC RDY ENI ENB cmfb_wires
 XWBIAS VSS SP SN VOCMI VCAS IBO IBC IPC RDY bias_wires
-XWFB VSS INP INN RIP RIN RIP1 RIN1 VGP VGN VOCMI fbnet_wires
+XWFB VSS INP INN RIP RIN RIP1 RIN1 VGP VGN VCMS fbnet_wires
 XWMUX VSS VREF12 RIP RIN SELN SELZ SELP SELM testmux_wires
 XWENB VSS EN ENI ENB GSEL GSI GSB enbuf_wires
 XWCR VSS VOCM VOCMI TRIM0 TRIM1 TRIM2 TRIM3 CMSEL cmref_wires
@@ -64,8 +64,8 @@ C7 IPC VSS 20f
 C8 RDY VSS 20f
 .ends bias_wires
 * fbnet: inputs 150 um to the pins, RIP/RIN and RIP1/RIN1 50 um, summing nodes 60 um,
-* VOCM 100 um (its branch to Cf1's hold switches)
-.subckt fbnet_wires VSS INP INN RIP RIN RIP1 RIN1 VGP VGN VOCM
+* VCM 100 um (cmfb's sense midpoint to Cf1's hold switches)
+.subckt fbnet_wires VSS INP INN RIP RIN RIP1 RIN1 VGP VGN VCM
 C1 INP VSS 15f
 C2 INN VSS 15f
 C3 RIP VSS 5f
@@ -74,7 +74,7 @@ C8 RIP1 VSS 5f
 C9 RIN1 VSS 5f
 C5 VGP VSS 6f
 C6 VGN VSS 6f
-C10 VOCM VSS 10f
+C10 VCM VSS 10f
 .ends fbnet_wires
 * testmux: VREF12 300 um from its pin, selects 200 um from the sequencer
 .subckt testmux_wires VSS VREF12 RIP RIN SELN SELZ SELP SELM

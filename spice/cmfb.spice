@@ -8,7 +8,8 @@
 * XP/XN and lowers the output CM; a rising sensed CM pulls the MINJ gate down.
 * At wake the injector gate and the RC are precharged to the planned injection for a timed
 * window after RDY, with bias's sink IPC (below).
-.subckt cmfb VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY EN ENB
+.subckt cmfb VDD VSS OUTP OUTN VOCM CMI IBC IPC RDY EN ENB VCMS
+* VCMS, the sense midpoint, is also a port: fbnet holds Cf1 there in gain 2.
 * Sense: 2 x res_high_po_0p35 l=50 a side (~95 kohm), light against the 30 kohm
 * feedback load; CS across each half (cap_mim 14 x 14, ~0.4 pF) keeps the sense flat past
 * the CM crossover despite the error amplifier's input capacitance: the divider of CS

@@ -1,7 +1,8 @@
 * fbnet: feedback network of alder-drive.
 * Ports: VDD VSS; INP INN inputs; RIP RIN to the normal switches S_n; RIP1 RIN1 to the
 * gain-1 switches S_1; VGP VGN summing nodes; OUTP OUTN outputs; GSI GSB the buffered
-* range pin (GSI = GSEL, GSB its complement, from enbuf); VOCM the CM reference net.
+* range pin (GSI = GSEL, GSB its complement, from enbuf); VCM the sensed output CM (cmfb's
+* sense midpoint VCMS), where Cf1 is held in gain 2.
 * Rin from each input to the normal switch S_n (in testmux) and Rf from each output,
 * crossed (OUTP -> VGN, OUTN -> VGP), ending in an always-on replica switch RSW at the
 * summing node. Every resistor is one unit, res_high_po_1p41 l=8 (2.12 kohm tt), since the
@@ -9,7 +10,7 @@
 * and tap paths use the same unit.
 * G = (Rf + Ron_r) / (Rs + Rin + Ron), Rs = 200 ohm a side from the bench, Ron the normal
 * switch, Ron_r = 2 Ron the replica (half of S_n's width, same gate drive, same 0.9 V node).
-.subckt fbnet VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN GSI GSB VOCM
+.subckt fbnet VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN GSI GSB VCM
 * Rin = 2 units (4.24 kohm tt): Rs + Rin = 4.44 kohm, 8.6 nV/rtHz of thermal noise a side.
 XRI1 INP RI1 VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRI2 RI1 RIP VSS sky130_fd_pr__res_high_po_1p41 l=8
@@ -75,7 +76,8 @@ XRSW2 RFBE VSS VGN VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13
 * gain 1 (Rs + Rin1 about Rf) the divider is flat only for Rf (Cf + Cf1) = (Rs + Rin1) C_sum,
 * and with Cf alone its pole lags its zero at the crossover. Cf1 a side, from the output
 * (same sense as that side's Rf) to a node CXA (CXB) that S_C joins to the summing node in
-* gain 1 and S_H holds at VOCM in gain 2, where Cf1 only loads the output through S_H.
+* gain 1 and S_H holds at the sensed output CM in gain 2, where Cf1 only loads the output
+* through S_H.
 * Cf1 14 x 14 um (0.40 pF tt, 0.35 ff_cold), Cf + Cf1 about 0.6 C_sum, short of the flat
 * C_sum (1.1 pF of Cf1): Rf (Cf + Cf1) is a real closed-loop pole outside the loop (R18)
 * and sets gain-1 settling, and a flatter divider raises beta at the crossover towards
@@ -93,10 +95,13 @@ XCF12 CXB OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XSC1 VGP GSB CXA VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16
 XSC2 VGN GSB CXB VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16
 * S_H: pfet_01v8_lvt 0.42/2, gate at GSI (low in gain 2), weak on purpose (hundreds of
-* kohm): it holds CX's DC at VOCM, so S_C never sees more than the output's swing coupled
-* through Cf1 and a range change finds CX at the summing node's 0.9 V; above a few MHz the
-* branch Cf1 + S_H is a resistor of hundreds of kohm on the output, not 0.4 pF of load
-* at the crossover. Differential currents of the two sides cancel at VOCM.
-XSH1 CXA GSI VOCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSH2 CXB GSI VOCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* kohm): it holds CX's DC at the output CM, so S_C never sees more than the output's swing
+* coupled through Cf1 and a range change finds CX at the summing node's 0.9 V; above a few
+* MHz the branch Cf1 + S_H is a resistor of hundreds of kohm on the output, not 0.4 pF of
+* load at the crossover. VCM is cmfb's sense midpoint, which follows the output CM at every
+* frequency (its CS): the output's CM swing at wake puts no charge through Cf1, and the
+* two sides' differential currents cancel there. Held at the CM reference instead, the
+* wake's CM swing pumped charge into the trimmed tap (115 kohm) and moved it for 2 us.
+XSH1 CXA GSI VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSH2 CXB GSI VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends fbnet
