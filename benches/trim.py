@@ -26,6 +26,9 @@ Exits non-zero, printing no figure, when a simulation fails, a figure is missing
 unparsed, ngspice fell back to a transient operating point, the transient has not settled,
 or the transient's tap steps differ from the operating point's (the decks would not hold
 the same sample). vocmi_tap_<case>_mv: the transient's reference against its tap.
+Writes the record trim_table.txt into $SIGNOFF_DIR (record_text; the datasheet's curve of
+the output CM against code is drawn from it) before it prints, so a record that cannot be
+written prints no figure.
 """
 
 import math
@@ -79,6 +82,33 @@ def choose_code(taps, err_v, nominal=NOMINAL):
 def steps(taps):
     """Steps between adjacent codes' taps, in order (negative where the table falls)."""
     return [b - a for a, b in zip(taps, taps[1:])]
+
+
+RECORD = "trim_table.txt"
+RECORD_COLUMNS = ("case", "vref12_v", "code", "tap_v", "est_cm_v", "tr_cm_v")
+
+
+def record_text(where, taps, op_cm, codes, tr_cm):
+    """The record trim_table.txt: for each VREF12 case and code, the tap the code selects
+    (from the operating point at code 8) and the output CM that tap is estimated to give;
+    tr_cm_v only on the chosen code's row ("-" on the others). where: the corner (and
+    sample) it ran at; taps: case -> the 16 tap voltages by code; op_cm: case -> output CM
+    at code 8; codes: case -> chosen code; tr_cm: case -> its transient's output CM (V)."""
+    lines = [
+        f"# alder-drive trim search (benches/trim.py), {where}: output CM against code",
+        "# tap_v: the tap the code selects, from the operating point of the whole driver at",
+        f"#   code {NOMINAL} (CMSEL = 1) in that VREF12 case",
+        "# est_cm_v: an estimate, not simulated at that code: the tap plus the output-CM",
+        f"#   offset (output CM - tap {NOMINAL}) measured in that same operating point",
+        "# tr_cm_v: the chosen code's output CM from its confirming transient; - elsewhere",
+        " ".join(RECORD_COLUMNS)]
+    for name, vref in CASES:
+        offset = op_cm[name] - taps[name][NOMINAL]
+        for c in range(CODES):
+            tr = f"{tr_cm[name]:.7f}" if c == codes[name] else "-"
+            lines.append(f"{name} {vref:.3f} {c} {taps[name][c]:.7f} "
+                         f"{taps[name][c] + offset:.7f} {tr}")
+    return "\n".join(lines) + "\n"
 
 
 def env(name):
@@ -277,7 +307,7 @@ def main():
         jobs = {n: pool.submit(run_deck, f"trim_tran_{n}", t, rundir) for n, t in decks.items()}
         logs = {n: j.result() for n, j in jobs.items()}
 
-    worst = 0.0
+    worst, tr_cm = 0.0, {}
     for name, _ in CASES:
         tr = figures(logs[name], [f"tr_{name}_cm_v", f"tr_{name}_cm_before_v",
                                   f"tr_{name}_vocmi_v"]
@@ -292,6 +322,7 @@ def main():
         if diff > SAME_SAMPLE_MV * 1e-3:
             raise BenchError(f"trim_tran_{name}: a step of its tap table is {diff * 1e3:.3f} mV "
                              "from the operating point's: the decks do not hold the same sample")
+        tr_cm[name] = cm
         err = abs(cm - VOCM) * 1e3
         worst = max(worst, err)
         result += [(f"cm_trim_code_{name}", codes[name]), (f"cm_trim_err_{name}_mv", err),
@@ -303,6 +334,11 @@ def main():
     for name, value in out:
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
+    op_cm = {name: op[f"op_{name}_cm_v"] for name, _ in CASES}
+    where = f"corner {os.environ.get('SIGNOFF_CORNER', '(not set)')}"
+    if os.environ.get("SIGNOFF_SEED"):
+        where += f", seed {os.environ['SIGNOFF_SEED']}"
+    (rundir / RECORD).write_text(record_text(where, taps, op_cm, codes, tr_cm))
     for name, value in out:
         print(f"{name} = {value:.6g}")
     return 0
