@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """The datasheet's curves, drawn from the records of one named sign-off run.
 
-Generates doc/settle_edge.png, doc/hd3_spectrum.png, doc/wake.png and doc/loops.png
-(`make plots`) from the run folders that `signoff run signoff/alder_drive.toml` leaves
-under build/signoff/alder_drive/spec/BENCH/CORNER:
+Generates doc/settle_edge.png, doc/hd3_spectrum.png, doc/wake.png, doc/loops.png,
+doc/settle_g1_edge.png and doc/trim_cm.png (`make plots`) from the run folders that
+`signoff run signoff/alder_drive.toml` leaves under build/signoff/alder_drive/spec/BENCH/CORNER:
   settle.txt   the settle bench's differential output (both edges)
   hd3.txt      the hd3 bench's differential output (100 kHz, 1.2 Vpp)
   wake.txt     the wake bench's differential output and EN
   loops_dm.txt, loops_cm.txt   the loops bench's loop gain |T| (dB) and phase (deg)
+  settle_g1.txt   the settle_g1 bench's differential output (gain 1, GSEL high)
+  trim_table.txt  the trim search's tap and estimated output CM by code, and the chosen
+                  code's output CM from its transient, for each VREF12 case
 Every figure carries the run's name (--run), which the datasheet repeats. A missing or
 unreadable record fails: no figure is drawn from part of a run.
 """
@@ -48,15 +51,65 @@ def read_table(path, columns):
     return data
 
 
+TRIM_CASES = ("lo", "nom", "hi")       # VREF12 = 1.176, 1.200, 1.224 V
+TRIM_CODES = 16
+TRIM_NOMINAL = 8
+TRIM_COLUMNS = ["case", "vref12_v", "code", "tap_v", "est_cm_v", "tr_cm_v"]
+
+
+def read_trim_table(path):
+    """The trim search's record (benches/trim.py, record_text): '#' lines, the column names,
+    then a row per VREF12 case and code. Returns case -> dict(vref, tap, est: 16 values by
+    code, code: the chosen one, tr: its transient's output CM), every case and code once."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such file")
+    with open(path, encoding="ascii") as fh:
+        lines = [(n, ln.split()) for n, ln in enumerate(fh, 1)
+                 if ln.strip() and not ln.lstrip().startswith("#")]
+    if not lines or lines[0][1] != TRIM_COLUMNS:
+        raise RecordError(f"{path}: no column names {' '.join(TRIM_COLUMNS)!r}")
+    rows = {}
+    for n, f in lines[1:]:
+        try:
+            if len(f) != len(TRIM_COLUMNS) or f[0] not in TRIM_CASES:
+                raise ValueError
+            vref, code, tap, est = float(f[1]), int(f[2]), float(f[3]), float(f[4])
+            tr = None if f[5] == "-" else float(f[5])
+            if not (0 <= code < TRIM_CODES and all(np.isfinite([vref, tap, est]))
+                    and (tr is None or np.isfinite(tr))):
+                raise ValueError
+        except ValueError:
+            raise RecordError(f"{path}:{n}: unparsed line {' '.join(f)!r}") from None
+        if (f[0], code) in rows:
+            raise RecordError(f"{path}:{n}: case {f[0]} code {code} twice")
+        rows[(f[0], code)] = (vref, tap, est, tr)
+    out = {}
+    for case in TRIM_CASES:
+        got = [rows.get((case, c)) for c in range(TRIM_CODES)]
+        if None in got:
+            raise RecordError(f"{path}: case {case} lacks a code")
+        chosen = [c for c in range(TRIM_CODES) if got[c][3] is not None]
+        if len(chosen) != 1:
+            raise RecordError(f"{path}: case {case} has {len(chosen)} chosen codes, not 1")
+        if len({g[0] for g in got}) != 1:
+            raise RecordError(f"{path}: case {case} has more than one VREF12")
+        out[case] = {"vref": got[0][0], "tap": np.array([g[1] for g in got]),
+                     "est": np.array([g[2] for g in got]), "code": chosen[0],
+                     "tr": got[chosen[0]][3]}
+    return out
+
+
 def record(spec_dir, bench, corner, name):
     return os.path.join(spec_dir, bench, corner, name)
 
 
-def settle_plot(spec_dir, run, out):
-    """The first edge (+0.5 V final, source step at 2.0 us): output and its error in % of the step."""
+def settle_plot(spec_dir, run, out, bench="settle", name="settle.txt",
+                title="Settling of a 1.0 V differential step (extracted core)"):
+    """The first edge (+0.5 V final, source step at 2.0 us) of BENCH's record NAME at the
+    four corners: output and its error in % of the step."""
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for c in CORNERS:
-        d = read_table(record(spec_dir, "settle", c, "settle.txt"), 2)
+        d = read_table(record(spec_dir, bench, c, name), 2)
         t, v = d[:, 0], d[:, 1]
         sel = (t >= 1.98e-6) & (t <= 2.2e-6)
         final = np.mean(v[(t >= 2.3e-6) & (t <= 2.4e-6)])
@@ -75,7 +128,7 @@ def settle_plot(spec_dir, run, out):
     ax2.set_ylabel("error (% of step)")
     ax2.set_xlabel("time from the input edge (ns)")
     ax2.grid(alpha=0.3)
-    fig.suptitle(f"Settling of a 1.0 V differential step (extracted core)\n{run}", fontsize=9)
+    fig.suptitle(f"{title}\n{run}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
     plt.close(fig)
@@ -165,6 +218,60 @@ def loops_plot(spec_dir, run, out):
     plt.close(fig)
 
 
+def settle_g1_plot(spec_dir, run, out):
+    settle_plot(spec_dir, run, out, "settle_g1", "settle_g1.txt",
+                "Gain 1 (GSEL high): settling of a 1.0 V differential output step "
+                "(extracted core)")
+
+
+TRIM_COLOURS = {"lo": "tab:blue", "nom": "k", "hi": "tab:red"}
+
+
+def trim_plot(spec_dir, run, out, corner="tt", target=0.900, band_mv=3.0, zoom_mv=8.0):
+    """Output CM (mV from the target) against the trim code, one line per VREF12 case:
+    the estimate from the operating point at code 8 (lines), and the chosen code's output
+    CM from its transient (circles). Below, the same about the target band, enlarged."""
+    t = read_trim_table(record(spec_dir, "trim", corner, "trim_table.txt"))
+    fig, axes = plt.subplots(2, 1, figsize=(7.5, 6), sharex=True,
+                             gridspec_kw={"height_ratios": [3, 2]})
+    codes = np.arange(TRIM_CODES)
+    for ax in axes:
+        ax.axhspan(-band_mv, band_mv, color="g", alpha=0.15, lw=0)
+        ax.axhline(0, color="g", lw=0.8)
+        for case in TRIM_CASES:
+            d = t[case]
+            tr_mv = (d["tr"] - target) * 1e3
+            ax.plot(codes, (d["est"] - target) * 1e3, TRIM_COLOURS[case], lw=1, marker=".",
+                    label=f"VREF12 = {d['vref']:.3f} V")
+            ax.plot(d["code"], tr_mv, TRIM_COLOURS[case], marker="o", ms=9, mfc="none",
+                    mew=1.5, ls="none")
+            if ax is axes[1]:
+                ax.annotate(f"code {d['code']}: {tr_mv:+.2f} mV", (d["code"], tr_mv),
+                            xytext=(8, -12 if tr_mv >= 0 else 6), textcoords="offset points",
+                            fontsize=7, color=TRIM_COLOURS[case])
+        ax.grid(alpha=0.3)
+        ax.set_ylabel(f"output CM - {target:.3f} V (mV)")
+    handles, _ = axes[0].get_legend_handles_labels()
+    handles += [plt.Line2D([], [], color="gray", lw=1, marker="."),
+                plt.Line2D([], [], color="gray", marker="o", ms=9, mfc="none", mew=1.5,
+                           ls="none"),
+                plt.Rectangle((0, 0), 1, 1, color="g", alpha=0.15, lw=0)]
+    labels = [f"VREF12 = {t[c]['vref']:.3f} V" for c in TRIM_CASES] + [
+        f"estimate: the code's tap\n+ the output-CM offset\nat code {TRIM_NOMINAL} "
+        "(operating point)",
+        "chosen code: output CM\nfrom its transient",
+        f"{target:.3f} V +-{band_mv:g} mV"]
+    axes[0].legend(handles, labels, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1))
+    axes[1].set_ylim(-zoom_mv, zoom_mv)
+    axes[1].set_xticks(codes)
+    axes[1].set_xlabel("TRIM[3:0] (code)")
+    fig.suptitle(f"On-chip CM reference (CMSEL high): output CM against trim code at {corner} "
+                 f"(extracted core)\n{run}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--spec-dir", default="build/signoff/alder_drive/spec")
@@ -172,7 +279,8 @@ def main(argv=None):
     ap.add_argument("--out-dir", default="doc")
     args = ap.parse_args(argv)
     jobs = [(settle_plot, "settle_edge.png"), (hd3_plot, "hd3_spectrum.png"),
-            (wake_plot, "wake.png"), (loops_plot, "loops.png")]
+            (wake_plot, "wake.png"), (loops_plot, "loops.png"),
+            (settle_g1_plot, "settle_g1_edge.png"), (trim_plot, "trim_cm.png")]
     try:
         for fn, name in jobs:
             fn(args.spec_dir, args.run, os.path.join(args.out_dir, name))
