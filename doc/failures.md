@@ -440,3 +440,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    settle 62.2 ns at tt (the tail's crossing moved the other way). Fix: Cf 20 x 20 um
    (0.77 pF tt): model_settle 8.7% ff_cold, 5.6 tt, 7.2 ss_hot, 5.7 ss_cold; settle 31.7 ns
    ff_cold, 57.0 tt, 94.8 ss_hot, 73.6 ss_cold; the half-Cf fault re-cut to 14.14 um.
+81. **The trim search's transient did not settle at ss_hot and ff_cold** (`signoff sim
+   signoff/alder_drive.toml trim`, 2026-12-23: "the output CM has not settled", ff_cold
+   0.861 then 0.888 V in the last two 200 ns windows before 2 us). With EN rising the output
+   CM swung 0.46..1.89 V, then sat at 0.840 V from 0.7 to 1.4 us with VOCMI and every tap
+   low in proportion, as if current left the string through the selected tap. Cause: Cf1's
+   hold switches S_H held Cf1 at the CM reference VOCMI; the wake's CM swing of both outputs
+   pumped charge through Cf1 and S_H into the tap (115 kohm Thevenin). With S_H on the VOCM
+   pin (a scratch copy) the same run passed (1.748 mV at ff_cold). Fix: Cf1 held at cmfb's
+   sense midpoint VCMS, which follows the output CM: no CM charge flows; trim passes at
+   ff_cold (1.748 mV) and ss_hot (1.677 mV), pm_cm 64.8 and pm_dm_g1 61.6 deg at ff_cold.
