@@ -247,7 +247,7 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - serious
      - Cf1 a side (cap_mim 14 x 14 um, 0.40 pF tt) from the output to a node that S_C
        (pfet lvt 40/0.35, gate GSB) joins to the summing node in gain 1 and a weak S_H
-       (0.42/2, gate GSI) holds at the CM reference in gain 2; no switch at a Miller node or
+       (0.42/2, gate GSI) holds at cmfb's sense midpoint in gain 2 (design failures, 81); no switch at a Miller node or
        in series with the outputs. Not the plan's C_sum - Cf (about 1 pF): the margin peaks
        near 0.5 pF as beta at the crossover rises towards 1/2, and Rf (Cf + Cf1) slows
        gain-1 settling (design failures, 77 to 79). Without Cf1 pm_dm_g1 was 57.5 deg at

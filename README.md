@@ -22,12 +22,12 @@ INP --Rin1-o--S_1--+ (gain 1)                   |               |
    VGP,VGN -> XP,XN (first-stage drains)  <-- CMI (degeneration midpoint) <-- injected current
             [outstage] PMOS CS + cascoded NMOS sinks: XP->OUTP, XN->OUTN
    OUTP --Rf||Cf--> VGN   OUTN --Rf||Cf--> VGP   Miller: OUTP--CC--RZ--XP, OUTN--CC--RZ--XN
-   Cf1: OUTP --Cf1--o--S_C--> VGN in gain 1 (held at VOCMI by S_H in gain 2), same for OUTN
+   Cf1: OUTP --Cf1--o--S_C--> VGN in gain 1 (held at cmfb's sense midpoint by S_H in gain 2)
    [bias] beta-multiplier + start-up, tail replica servo, VCAS from a replica of the
           pair's source, IBO, IBC, IPC (wake precharge), RDY
    [cmfb] error amplifier, injector MINJ, series RC, wake precharge of MINJ's gate after RDY
    [enbuf] EN -> ENI/ENB for every power-down switch, GSEL -> GSI/GSB (kit inverters)
-   [cmref] VOCMI to cmfb, bias and Cf1's hold: the VOCM pin (CMSEL low) or one of 16
+   [cmref] VOCMI to cmfb and bias: the VOCM pin (CMSEL low) or one of 16
            taps of a res_high_po string from VREF12 (CMSEL high, TRIM3..TRIM0, code 8 = 0.900 V)
 ```
 
