@@ -395,3 +395,30 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - Open: the CM loop and the bias servo start together at wake; the row holds with 747 ns
        of margin.
      - Row wake at every corner.
+   * - Own review (the modes)
+     - hd3_g1 at ss_hot is -80.47 dBc against the project's -80 dBc margin row: met by a
+       hair (``signoff sim signoff/alder_drive.toml hd3_g1 --corner ss_hot``, 2026-12-23),
+       as gain 2's -77.2 dBc there misses it; the top crest's VSD on the output PMOS at
+       1.62 V, 125 C sets both.
+     - minor
+     - Open, with hd3_margin (signoff/pending): the same output stage serves both ranges.
+     - Rows hd3_g1 and hd3_g1_margin at every corner (CI); hd3_g1 at the five crossings
+       (``make crossings``, doc/crossings.md).
+   * - Own review (the modes)
+     - model_settle at ff_cold rose from 7.0% to 19.2% once S_1 and Cf1's switches were in
+       (design failures, 80): the transistors' step overshoots after slewing and decays
+       along the summing node's time constant, which the model's ramp-then-linear step does
+       not carry; the 0.1% crossing then moves in jumps with a few percent of C_sum.
+     - serious
+     - Cf 20 x 20 um re-centres Rf Cf on the larger C_sum (-17% ff_cold .. +15% ss_cold);
+       model_settle 7.6% at ff_cold. The model still has no slewing charge on the summing
+       node: a change of C_sum or Cf needs the model bench at ff_cold.
+     - Row model_settle (locked) and model_settle_g1 at every corner (CI).
+   * - Own review (the modes)
+     - Cf1 held at the CM reference VOCMI let the wake's output CM swing pump charge into
+       the trimmed tap: the trim search's transient did not settle at ss_hot and ff_cold
+       (design failures, 81).
+     - serious
+     - Cf1 held at cmfb's sense midpoint VCMS, which follows the output CM.
+     - Rows cm_trim_err (trim, transient from power-down) and wake_cmref at every corner
+       (CI).
