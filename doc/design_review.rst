@@ -422,3 +422,13 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - Cf1 held at cmfb's sense midpoint VCMS, which follows the output CM.
      - Rows cm_trim_err (trim, transient from power-down) and wake_cmref at every corner
        (CI).
+   * - Own review (crossings, the modes)
+     - pm_dm_g1 60.1 deg at tt, 1.8 V, 27 C, res and cap low: met by a hair; Cf1 and Cf fall
+       with the cap corner while C_sum, mostly the pair's gates, does not, so the gain-1
+       divider's lag returns. pm_cm 61.1 deg at ff, 1.62 V, 125 C, res low (62.4 before
+       cmfb's 3/2 mirror load, design failures, 75).
+     - minor
+     - Open. Cf1's size is flat for pm_dm_g1 at ff_cold (design failures, 78); a Cf1 that
+       tracks C_sum (a MOS capacitor of the pair's kind) is not tried yet.
+     - Rows pm_dm_g1 and pm_cm at every corner (CI) and at the five crossings (``make
+       crossings``, doc/crossings.md).

@@ -3,11 +3,12 @@
 The specification's ranges crossed outside the locked corners (the specification, section
 8; the plan, section 4 "Corners"): each block's shortest bench and the whole driver at five
 crossings, every cell as its schematic with estimated wire loads, judged against the
-specification's limits (sweeps/crossings.toml). Run: `signoff run sweeps/crossings.toml --out build/signoff/crossings`
-(`make crossings`), 2026-12-23, on the circuit with the 320/0.5 input pair at twice the
-current, RL/2, tails 66/1, CC 34 x 34, Cf 19.5 x 19.5 and the self-test paths in the input
-resistor's unit; verdict SIGNOFF PASS. The earlier run (2026-12-22, the former core) is
-in the git history of this file.
+specification's limits (sweeps/crossings.toml), and the two modes' own rows (the gain-1
+loop, settling and HD3; the trim search of the CM reference). Run: `signoff run
+sweeps/crossings.toml -j 3 --out build/signoff/crossings` (`make crossings`), 2026-12-23,
+on the circuit with the gain-1 range (Rin1, S_1, Cf1 14 x 14 held at cmfb's sense
+midpoint in gain 2), Cf 20 x 20, cmfb's 3/2 mirror load and the CM reference cmref;
+verdict SIGNOFF PASS. Earlier runs are in the git history of this file.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -22,23 +23,29 @@ Worst over the five crossings (signoff's table of that run):
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | gain | at least 1.92, at most 2.08 | 1.9501 | V/V | ff_hot_lv | 1.9501 | 2.0111 | met on the schematic |
-| settle | at most 150 | 78.223 | ns | tt_res_high | 27.841 | 78.223 | met on the schematic |
-| hd3 | at most -63 | -71.944 | dBc | ff_hot_lv | -89.67 | -71.944 | met on the schematic |
-| wake | at most 1000 | 326.77 | ns | ff_cold_res_high | 110.48 | 326.77 | met on the schematic |
-| selftest_gain | at most 2 | 0.52425 | % | tt_res_low | 0.31265 | 0.52425 | met on the schematic |
-| selftest_zero | at most 10 | 6.1274e-05 | mV | ff_hot_lv | 1.0547e-07 | 6.1274e-05 | met on the schematic |
-| main | at most 4 | 2.514 | % | ff_hot_lv | 0.30156 | 2.514 | met on the schematic |
-| pm_dm | at least 60 | 68.59 | deg | tt_res_low | 68.59 | 79.28 | met on the schematic |
-| pm_cm | at least 60 | 62.413 | deg | ff_hot_lv | 62.413 | 71.482 | met on the schematic |
-| pm_bias | at least 60 | 81.065 | deg | ss_cold_res_low | 81.065 | 84.002 | met on the schematic |
+| settle | at most 150 | 84.669 | ns | tt_res_high | 36.397 | 84.669 | met on the schematic |
+| hd3 | at most -63 | -72.095 | dBc | ff_hot_lv | -89.652 | -72.095 | met on the schematic |
+| wake | at most 1000 | 311.17 | ns | ff_cold_res_high | 108.61 | 311.17 | met on the schematic |
+| selftest_gain | at most 2 | 0.52391 | % | tt_res_low | 0.31128 | 0.52391 | met on the schematic |
+| selftest_zero | at most 10 | 2.7099e-05 | mV | ff_hot_lv | 5.9358e-08 | 2.7099e-05 | met on the schematic |
+| main | at most 4 | 2.5131 | % | ff_hot_lv | 0.30142 | 2.5131 | met on the schematic |
+| pm_dm | at least 60 | 68.742 | deg | tt_res_low | 68.742 | 79.334 | met on the schematic |
+| pm_cm | at least 60 | 61.08 | deg | ff_hot_lv | 61.08 | 69.261 | met on the schematic |
+| pm_bias | at least 60 | 81.06 | deg | ss_cold_res_low | 81.06 | 84.003 | met on the schematic |
 | startup | at most 500 | 150.87 | ns | ff_hot_lv | 84.152 | 150.87 | met on the schematic |
-| no_zero_state | at most 10 | 5.0831 | mV | ff_hot_lv | 2.1014 | 5.0831 | met on the schematic |
-| zero_state_release | at most 10 | 5.0671 | mV | ff_hot_lv | 2.0818 | 5.0671 | met on the schematic |
-| headroom | at least 50 | 91.012 | mV | ff_hot_lv | 91.012 | 169.33 | met on the schematic |
+| no_zero_state | at most 10 | 2.4479 | mV | ff_hot_lv | 0.7548 | 2.4479 | met on the schematic |
+| zero_state_release | at most 10 | 2.4372 | mV | ff_hot_lv | 0.7145 | 2.4372 | met on the schematic |
+| headroom | at least 50 | 91.767 | mV | ff_hot_lv | 91.767 | 169.31 | met on the schematic |
+| pm_dm_g1 | at least 60 | 60.102 | deg | tt_res_low | 60.102 | 69.846 | met on the schematic |
+| settle_g1 | at most 150 | 96.912 | ns | tt_res_high | 51.796 | 96.912 | met on the schematic |
+| hd3_g1 | at most -63 | -75.387 | dBc | ff_hot_lv | -91.91 | -75.387 | met on the schematic |
+| cm_trim_err | at most 3 | 1.881 | mV | tt_res_low | 1.274 | 1.881 | met on the schematic |
 
-Least margins in this run: HD3 -71.9 dBc at ff_hot_lv (against -63), pm_cm 62.4 deg at
-ff_hot_lv, main 2.51% at ff_hot_lv, headroom 91.0 mV at ff_hot_lv, no_zero_state 5.1 mV at
-ff_hot_lv (against the project's 10 mV).
+Least margins in this run: pm_dm_g1 60.1 deg at tt_res_low (met by a hair: Cf1 and
+Rf Cf are low with the caps while C_sum, mostly gates, is not), pm_cm 61.1 deg at
+ff_hot_lv (62.4 before cmfb's 3/2 mirror load), HD3 -72.1 dBc (gain 2) and -75.4 dBc
+(gain 1) at ff_hot_lv against -63, main 2.51% at ff_hot_lv, headroom 91.8 mV at
+ff_hot_lv, trim residual 1.88 mV at tt_res_low against 3.
 
 Cases that stopped a block or missed a row at a crossing in earlier runs, and what was
 done (doc/failures.md):
