@@ -52,6 +52,19 @@ def test_values_by_corner(tmp_path):
     assert v["ipd"]["ff_cold"][0] == pytest.approx(7.09)
 
 
+def test_samples_keep_the_worst(tmp_path):
+    p = tmp_path / "values.csv"
+    write(str(p), "row,where,value,unit,netlist\n"
+                  "err,ss_cold sample 4,2.05,%,schematic\nerr,ss_cold sample 20,1.36,%,schematic\n"
+                  "pm,tt sample 1,61.0,deg,schematic\npm,tt sample 2,66.0,deg,schematic\n")
+    v = rt.load_values(str(p), {"err": {"max": 2}, "pm": {"min": 60}})
+    assert v["err"]["ss_cold"] == (pytest.approx(2.05), "ss_cold sample 4")
+    assert v["pm"]["tt"][0] == pytest.approx(61.0)
+    assert rt.state({"max": 2}, v["err"]) == "missed"
+    with pytest.raises(rt.TableError):
+        rt.load_values(str(p))
+
+
 def test_update_needs_markers(tmp_path):
     p = tmp_path / "README.md"
     write(str(p), "no markers here\n")

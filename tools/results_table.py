@@ -102,7 +102,19 @@ def load_rows(path):
     return rows
 
 
-def load_values(path):
+def worse(row, a, b):
+    """Of two records (value, where) of one row at one corner (mismatch samples), the one
+    further from passing: the greater under a max, the lesser under a min alone."""
+    if "max" in row:
+        return a if a[0] >= b[0] else b
+    if "min" in row:
+        return a if a[0] <= b[0] else b
+    raise TableError(f"row {row.get('name', '?')} has no limit to pick its worst sample by")
+
+
+def load_values(path, rows=None):
+    """name -> corner -> (value, where). A row with several records at one corner (its
+    mismatch samples) keeps its worst by ROWS' limits; without ROWS that fails."""
     if not os.path.isfile(path):
         raise TableError(f"{path}: no such file (run make signoff first)")
     out = {}
@@ -113,7 +125,14 @@ def load_values(path):
             except (KeyError, ValueError) as err:
                 raise TableError(f"{path}: unparsed value in {rec!r}") from err
             corner = rec["where"].split(",")[0].split()[0]
-            out.setdefault(rec["row"], {})[corner] = (value, rec["where"])
+            new = (value, rec["where"])
+            have = out.setdefault(rec["row"], {})
+            if corner in have:
+                if rows is None or rec["row"] not in rows:
+                    raise TableError(f"{path}: several records of {rec['row']} at {corner} "
+                                     "and no limit to pick the worst by")
+                new = worse(rows[rec["row"]], have[corner], new)
+            have[corner] = new
     return out
 
 
@@ -169,7 +188,7 @@ def table(build, section=None):
              "|---|---|---|---|---|---|---|---|"]
     for name in CONFIGS:
         rows = load_rows(f"signoff/{name}.toml")
-        values = load_values(os.path.join(build, name, "spec", "values.csv"))
+        values = load_values(os.path.join(build, name, "spec", "values.csv"), rows)
         for rname, row in rows.items():
             if section is not None and section_of(rname) != section:
                 continue
