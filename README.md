@@ -132,6 +132,10 @@ project's -80 dBc; the self-test's yield row, one sample of 40 at 2.05% against 
 + 3 sigma 2.2% at ss_cold); the systematic self-test error 0.78% against 0.3%; power-down
 3.09 uA at ff, 125 C; the plan's (Rs + Rin) C_sum and area budgets.
 
+CI's whole run (`bash .ci/run` on a fresh clone with HOME empty, 8 cores, 2026-12-23) took
+49 min 52 s, over the 30 minutes that the modes' issue allows: the 40 self-test mismatch
+samples grew slower with the larger circuit (signoff/pending, ci_time).
+
 Outside CI, 2026-12-23, on this circuit: `make crossings` passes every row, the modes'
 included, at five crossings of the specification's ranges (doc/crossings.md; pm_dm_g1
 60.1 deg at tt with res and cap low and pm_cm 61.1 deg at ff, 1.62 V, 125 C are the
