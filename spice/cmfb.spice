@@ -47,13 +47,10 @@ XMEC2 EO IBC E2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * tracking I_R) halved the tail at 125 C, the pair's cascode gate fell with IBC RCB, the
 * pair went to triode (gm 8.7 uS) and pm_cm fell to 41.9 deg there.
 * Load area (the plan, section 7.2; the design review, R27): the load's threshold mismatch
-* reaches the output CM as gm(load)/gm(pair) times itself, and at 1.5/1 it was most of the
-* CM loop's offset: 9.3 mV sigma at the output CM at tt (20 samples), which the trimmed
-* reference's 16 codes can't cover. 3/2 (the same W/L, four times the area): 5.2 mV sigma,
-* every sample trimmed within 1.8 mV; pm_cm 65.2 deg at ff_cold against 67.2 with 1.5/1
-* (its gate capacitance lowers the mirror pole); 6/4 gave 4.1 mV but 58.5 deg there
-* (trim bench in `signoff sim sweeps/mismatch.toml trim --corner tt` and loops bench,
-* 2026-12-23).
+* reaches the output CM as gm(load)/gm(pair) times itself. 3/2 (the same W/L, four times
+* the area of 1.5/1): the CM loop's offset 5.2 mV sigma at the output CM at tt, within the
+* trimmed reference's range; a larger load lowers the mirror pole and pm_cm (design
+* failures, 75).
 XMEP1 E1C E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMEP2 EO E1C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Injector: pfet_01v8_lvt 7/1; Cgs about 40 fF, so CC_CM >= 40 Cgs holds. With the tails

@@ -16,9 +16,8 @@
 * amplifier's offset as the plan puts it (2.7 mV sigma at the output CM, 8.1 mV at
 * 3 sigma), the string's own mismatch and the CM loop's residual (2.4..3.0 mV at code 8
 * over the corners). The whole CM loop's offset is larger: 5.2 mV sigma at the output CM
-* at tt with cmfb's 3/2 mirror load, every one of 20 samples trimmed within 1.77 mV (9.3 mV
-* sigma and 5 samples out of range with its former 1.5/1 load; trim search in
-* `signoff sim sweeps/mismatch.toml trim --corner tt`, 2026-12-23).
+* at tt with cmfb's 3/2 mirror load, every one of 20 samples trimmed within 1.78 mV
+* (`make mismatch`, 2026-12-23, doc/mismatch.md).
 * String current: 312 U = 611 kohm tt, 532 kohm ff_cold: 2.0 uA tt, 2.3 uA at
 * VREF12 = 1.224 V on ff_cold, under the 10 uA allowed, and only while enabled with
 * CMSEL = 1 (foot). Unit mismatch: 3.5% a unit by the body's 2.06 %.um/sqrt(w l), 6.6% as

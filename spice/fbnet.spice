@@ -100,8 +100,8 @@ XSC2 VGN GSB CXB VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6
 * MHz the branch Cf1 + S_H is a resistor of hundreds of kohm on the output, not 0.4 pF of
 * load at the crossover. VCM is cmfb's sense midpoint, which follows the output CM at every
 * frequency (its CS): the output's CM swing at wake puts no charge through Cf1, and the
-* two sides' differential currents cancel there. Held at the CM reference instead, the
-* wake's CM swing pumped charge into the trimmed tap (115 kohm) and moved it for 2 us.
+* two sides' differential currents cancel there. Not the CM reference: the wake's CM
+* swing would pump charge into the trimmed tap (115 kohm Thevenin).
 XSH1 CXA GSI VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSH2 CXB GSI VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends fbnet
