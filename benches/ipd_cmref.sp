@@ -10,8 +10,7 @@ alder-drive ipd_cmref: power-down supply current with CMSEL = 1, against CMSEL =
 * and iref_na, iref_cmsel0_na, the current drawn from the VREF12 source (the strings off)
 * (the plan, section 7.2; the design review, R28: CMSEL is gated by the enable, so the
 * power-down state of the analog blocks does not depend on it). The CMSEL pin then moves
-* only its own kit inverter (XIC) and one input of the NOR gate whose output stays low
-* (XNC): their leakage at the two input levels differs by nanoamps at ff, 125 C.
+* only the input of its NOR3 (XNC1), whose output stays low behind off PMOS in series.
 .include benches/trim_front.inc
 .include spice/seq_cells.spice
 .param cmsel=1 trim=8

@@ -31,12 +31,11 @@
 * internal nodes share charge with VOCMI, so VOCMI starts within tens of mV and settles
 * to 0.1 mV within about 150 ns, inside the wake time.
 *
-* Enable and power-down (R28): CSI = CMSEL AND EN (kit inverter and NOR2 of CMSEL's
-* inverse and ENB), CSB its inverse. In power-down (EN low) CSI is low whatever CMSEL is:
-* the pin path is on, the tap path and the foot are off, the string carries no current
-* and floats to VREF12 behind the off tap switch. So the power-down state does not depend
-* on CMSEL. The pins CMSEL and TRIM0..TRIM3 are static CMOS inputs into kit inverters:
-* gate leakage only, at either level.
+* Enable and power-down (R28): CSI = CMSEL AND EN, CSB its inverse. In power-down (EN
+* low) CSI is low whatever CMSEL is: the pin path is on, the tap path and the foot are
+* off, the string carries no current and floats to VREF12 behind the off tap switch. So
+* the power-down state does not depend on CMSEL. The pins CMSEL and TRIM0..TRIM3 are
+* static CMOS inputs into kit cells: gate leakage only, at either level.
 .subckt cmref VDD VSS VREF12 VOCM TRIM0 TRIM1 TRIM2 TRIM3 CMSEL EN ENB VOCMI
 * input buffers (kit cells): TnB = NOT TRIMn, Tn = TRIMn buffered
 XIT0 TRIM0 VSS VSS VDD VDD T0B sky130_fd_sc_hd__inv_1
@@ -47,9 +46,13 @@ XIT2 TRIM2 VSS VSS VDD VDD T2B sky130_fd_sc_hd__inv_1
 XBT2 T2B VSS VSS VDD VDD T2 sky130_fd_sc_hd__inv_1
 XIT3 TRIM3 VSS VSS VDD VDD T3B sky130_fd_sc_hd__inv_1
 XBT3 T3B VSS VSS VDD VDD T3 sky130_fd_sc_hd__inv_1
-* CMSEL gated with the enable: CSI = NOR(NOT CMSEL, ENB) = CMSEL AND EN
-XIC CMSEL VSS VSS VDD VDD CMB sky130_fd_sc_hd__inv_1
-XNC CMB ENB VSS VSS VDD VDD CSI sky130_fd_sc_hd__nor2_1
+* CMSEL gated with the enable: PSEL = NOR(CMSEL, ENB) = EN AND NOT CMSEL, CSI = NOR(PSEL,
+* ENB) = CMSEL AND EN. Each NOR3 takes ENB on two inputs: in power-down its output is low
+* behind two or three off hvt PMOS in series, never one, and CMSEL high adds the third:
+* with XBC they leak 0.18 nA with CMSEL high and 0.20 nA low at ff, 1.98 V, 125 C, so
+* CMSEL = 1 adds no current in power-down
+XNC1 CMSEL ENB ENB VSS VSS VDD VDD PSEL sky130_fd_sc_hd__nor3_1
+XNC2 PSEL ENB ENB VSS VSS VDD VDD CSI sky130_fd_sc_hd__nor3_1
 XBC CSI VSS VSS VDD VDD CSB sky130_fd_sc_hd__inv_1
 * CMSEL switch pair, pfet_01v8_lvt 4/0.35, well at VDD, gate at VSS when on: an lvt PMOS
 * on a 0.9 V node gives about 24 kohm.um at ss, 1.62 V, -40 C (6 kohm here), where an lvt
