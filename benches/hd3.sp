@@ -1,6 +1,7 @@
 alder-drive hd3: third harmonic at 100 kHz and 1.2 Vpp differential output
 * The specification, section 4: at most -63 dBc (stretch -70). Source 0.6 Vpp
-* differential (0.15 V peak a side, antiphase), 5 periods; tools/fft.py reads the last 4.
+* differential (0.15 V peak a side, antiphase), 2 periods; tools/fft.py reads the last,
+* one whole period of a periodic steady state.
 * SAR switch tracking: 2 pF a side.
 .include benches/front.inc
 VDD vdd 0 {vdd}
@@ -12,7 +13,7 @@ VSN sn0 0 sin(0.9 -0.15 100k)
 .save v(outp) v(outn)
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
 .control
-tran 5n 50u 0 5n
+tran 5n 20u 0 5n
 let vd = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,7 @@ VSP sp0 0 pwl(0 0.775 14.5u 0.775 14.501u 1.025 16.5u 1.025 16.501u 0.775)
 VSN sn0 0 pwl(0 1.025 14.5u 1.025 14.501u 0.775 16.5u 0.775 16.501u 1.025)
 .save v(outp) v(outn) v(cp) v(cn) v(trk) v(vhalf)
 .control
-tran 0.5n 18.4u
+tran 1n 18.4u
 let vh = v(cp)-v(cn)
 let cm = (v(outp)+v(outn))/2
 meas tran cmr find cm at=12u

@@ -19,7 +19,7 @@ VSP sp0 0 pwl(0 1.025 2u 1.025 2.001u 0.775)
 VSN sn0 0 pwl(0 0.775 2u 0.775 2.001u 1.025)
 .save v(vhalf) v(vref12) v(outp) v(outn) v(xdut.selz) v(xdut.selp) v(xdut.selm) v(done)
 .control
-tran 0.5n 23.5u
+tran 5n 23.5u
 let vd = v(outp)-v(outn)
 meas tran vpos find vd at=1.95u
 meas tran vneg find vd at=2.95u

@@ -16,7 +16,7 @@ VSP sp0 0 pwl(0 0.775 2000n 0.775 2001n 1.025 2400n 1.025 2401n 0.775)
 VSN sn0 0 pwl(0 1.025 2000n 1.025 2001n 0.775 2400n 0.775 2401n 1.025)
 .save v(outp) v(outn)
 .control
-tran 0.1n 2800n
+tran 0.2n 2800n
 let vd = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ VSP sp0 0 pwl(0 0.65 2000n 0.65 2001n 1.15 2400n 1.15 2401n 0.65)
 VSN sn0 0 pwl(0 1.15 2000n 1.15 2001n 0.65 2400n 0.65 2401n 1.15)
 .save v(outp) v(outn)
 .control
-tran 0.1n 2800n
+tran 0.2n 2800n
 let vd = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

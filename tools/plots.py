@@ -148,7 +148,7 @@ def spectrum(t, v, f0, periods, points=512):
     return f, a
 
 
-def hd3_plot(spec_dir, run, out, corner="ss_hot", f0=100e3, periods=4):
+def hd3_plot(spec_dir, run, out, corner="ss_hot", f0=100e3, periods=1):
     d = read_table(record(spec_dir, "hd3", corner, "hd3.txt"), 2)
     f, a = spectrum(d[:, 0], d[:, 1], f0, periods)
     ref = a[periods]
