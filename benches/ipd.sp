@@ -20,7 +20,7 @@ XSEQC vdd 0 xdut.xseq.clkg test xdut.eni xdut.rdy seqc_seln seqc_selz seqc_selp 
 + seqc_done alder_seq_cells
 .save i(vdd) v(xdut.xseq.clkg) v(xdut.eni) v(xdut.rdy) v(seqc_seln) v(seqc_done)
 .control
-tran 0.5n 3u
+tran 5n 3u
 meas tran iavg avg i(vdd) from=2u to=3u
 meas tran clkg_v avg v(xdut.xseq.clkg) from=2u to=3u
 meas tran eni_v avg v(xdut.eni) from=2u to=3u

@@ -19,7 +19,7 @@ XSEQC vdd 0 xdut.xseq.clkg test xdut.eni xdut.rdy seqc_seln seqc_selz seqc_selp 
 + seqc_done alder_seq_cells
 .save i(vdd) i(vref) v(xdut.eni) v(xdut.xcr.csi) v(xdut.vocmi)
 .control
-tran 0.5n 3u
+tran 5n 3u
 meas tran iavg avg i(vdd) from=2u to=3u
 meas tran csi_v avg v(xdut.xcr.csi) from=2u to=3u
 meas tran vocmi_v avg v(xdut.vocmi) from=2u to=3u
@@ -30,7 +30,7 @@ let ipd = -iavg*1e6
 echo "ipd_ua = $&ipd"
 set ipd1 = "$&ipd"
 alter vcmsel dc=0
-tran 0.5n 3u
+tran 5n 3u
 meas tran iavg0 avg i(vdd) from=2u to=3u
 meas tran vocmi0_v avg v(xdut.vocmi) from=2u to=3u
 meas tran irefa0 avg i(vref) from=2u to=3u
