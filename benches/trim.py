@@ -12,7 +12,8 @@ At the corner (and mismatch sample) that signoff runs it at, for VREF12 = 1.176,
      that the output CM, which follows its reference, lands on 0.900 V (choose_code);
   3. a transient of the driver at that code, from power-down through EN's rise, confirms
      it: the output CM averaged once settled.
-Decks are written into $SIGNOFF_DIR from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+Decks are written into $SIGNOFF_DIR (tools/decks.py inlines, runs and reads them)
+from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 benches/trim_front.inc (the whole driver, its sequencer's outputs static in normal mode):
 the map deck and the op deck first, then the three transients two at a time, one ngspice
 thread each (about 40 CPU-s a corner).
@@ -33,13 +34,14 @@ written prints no figure.
 
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from decks import BenchError, env, figures, inline, kit_cells, run_deck  # noqa: E402,F401
 FRONT = "benches/trim_front.inc"
 CASES = (("lo", 1.176), ("nom", 1.200), ("hi", 1.224))
 VOCM = 0.900
@@ -60,10 +62,6 @@ SETTLED_MV = 0.2
 # whole table by up to 0.1 mV, but not its steps); another draw of the units moves each
 # step by 0.13 mV sigma (3.5% of a step)
 SAME_SAMPLE_MV = 0.02
-
-
-class BenchError(Exception):
-    pass
 
 
 def choose_code(taps, err_v, nominal=NOMINAL):
@@ -109,48 +107,6 @@ def record_text(where, taps, op_cm, codes, tr_cm):
             lines.append(f"{name} {vref:.3f} {c} {taps[name][c]:.7f} "
                          f"{taps[name][c] + offset:.7f} {tr}")
     return "\n".join(lines) + "\n"
-
-
-def env(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set (run through signoff)")
-    return value
-
-
-def inline(path, seen=()):
-    """A project file with its .include lines of project files inlined."""
-    path = Path(path)
-    if path in seen:
-        raise BenchError(f"{path}: includes itself")
-    out = []
-    for line in path.read_text().splitlines():
-        mm = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if mm and not mm.group(1).startswith("$") and not os.path.isabs(mm.group(1).strip("'\"")):
-            out.append(f"* .include {mm.group(1)} (inlined)")
-            out.append(inline(ROOT / mm.group(1).strip("'\""), seen + (path,)))
-            continue
-        out.append(line)
-    return "\n".join(out).replace("$ROOT", str(ROOT))
-
-
-def kit_cells(netlist, text, out):
-    """The kit's standard cells that TEXT instantiates and the netlist does not define,
-    written to OUT (empty when the netlist has them all)."""
-    have = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    used = set(re.findall(r"(sky130_fd_sc_hd__\w+)\s*$", text, re.M))
-    need = sorted(used - have)
-    blocks = {}
-    if need:
-        kitdir = Path(env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice"
-        for f in sorted(kitdir.glob("*.spice")):
-            for mm in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", f.read_text(), re.M | re.S | re.I):
-                blocks.setdefault(mm.group(1), mm.group(0))
-        missing = [c for c in need if c not in blocks]
-        if missing:
-            raise BenchError(f"kit cells not found in {kitdir}: {missing}")
-    out.write_text("\n".join(blocks[c] for c in need) + "\n")
-    return out
 
 
 def deck(title, header, netlist, kit, params, control):
@@ -226,48 +182,11 @@ def tran_control(name):
         + [".endc"])
 
 
-def run_deck(name, text, rundir, need_op=False):
-    sp, log = rundir / f"{name}.sp", rundir / f"{name}.log"
-    sp.write_text(text)
-    with open(log, "w") as fh:
-        p = subprocess.run(["ngspice", "-b", sp.name], cwd=rundir, stdout=fh,
-                           stderr=subprocess.STDOUT, timeout=1800)
-    out = log.read_text(errors="replace")
-    if p.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {p.returncode} (see {log})")
-    for line in out.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "fatal" in low or "simulation interrupted" in low:
-            raise BenchError(f"{name}: ngspice: {line.strip()} (see {log})")
-        if need_op and "transient op" in low:
-            raise BenchError(f"{name}: no DC operating point, ngspice fell back to a "
-                             f"transient one: {line.strip()} (see {log})")
-    return out
-
-
-def figures(text, names, where):
-    """name = number lines of a log; every name must be there once, finite."""
-    got = {}
-    for mm in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M):
-        got.setdefault(mm.group(1), []).append(mm.group(2))
-    out = {}
-    for n in names:
-        vals = got.get(n, [])
-        if len(vals) != 1:
-            raise BenchError(f"{where}: {n} printed {len(vals)} times")
-        try:
-            out[n] = float(vals[0])
-        except ValueError:
-            raise BenchError(f"{where}: {n} = {vals[0]!r} is not a number")
-        if not math.isfinite(out[n]):
-            raise BenchError(f"{where}: {n} is not finite")
-    return out
-
-
 def main():
     rundir = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    kit = kit_cells(netlist, inline(ROOT / FRONT), rundir / "trim_kit_cells.spice")
+    kit = kit_cells(inline(ROOT / FRONT), rundir / "trim_kit_cells.spice",
+                    Path(netlist).read_text())
     title = "alder-drive trim search"
 
     map_log = run_deck("trim_map", map_deck(title + ": the decoder's map, cmref alone", header,

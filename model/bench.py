@@ -7,7 +7,8 @@ signoff runs it from the project's root with SIGNOFF_DIR (the run folder), SIGNO
 (models, corner, temperature, seed, vdd), SIGNOFF_NETLIST (the cells of cell = [...], the
 core extracted), SIGNOFF_CORNER and SIGNOFF_TEMP set. Every deck is written into the run
 folder: its title, the header, the netlist, then the deck's text with the project's
-.include files inlined and $ROOT written as the project's root. Simulations, one ngspice
+.include files inlined and $ROOT written as the project's root (tools/decks.py, shared
+with benches/trim.py). Simulations, one ngspice
 thread each (signoff's start-up file), two at a time:
     loops     benches/loops.sp as it is: fc_dm_hz, pm_dm_deg, t_dm_10k_db, tau_f_ns, ...
     settle    benches/settle.sp as it is, measured by tools/settle.py: the transistors
@@ -34,7 +35,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import alder_model as m  # noqa: E402
+from decks import BenchError, env, inline, kit_cells, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,34 +65,6 @@ OP = ["i_tail_p_a", "i_tail_n_a", "i_inj_a", "i_outstage_a", "vod0_v", "voc0_v",
 SEQ = ["iseq_on_a", "iseq_off_a"]
 
 
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set (run through signoff)")
-    return value
-
-
-def inline(path, seen=()):
-    """The text of a project file with its .include lines of project files inlined and
-    $ROOT written as the project's root; other .include lines are kept as they are."""
-    path = Path(path)
-    if path in seen:
-        raise BenchError(f"{path}: includes itself")
-    out = []
-    for line in path.read_text().splitlines():
-        mm = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if mm and not mm.group(1).startswith("$") and not os.path.isabs(mm.group(1).strip("'\"")):
-            out.append(f"* .include {mm.group(1)} (inlined)")
-            out.append(inline(ROOT / mm.group(1).strip("'\""), seen + (path,)))
-            continue
-        out.append(line)
-    return "\n".join(out).replace("$ROOT", str(ROOT))
-
-
 def deck_text(deck, header, netlist, params=(), netlist_too=True, kit=None):
     """A deck for ngspice: title, header, netlist (and kit cells), parameters, then the
     deck's body."""
@@ -102,29 +77,6 @@ def deck_text(deck, header, netlist, params=(), netlist_too=True, kit=None):
         lines.append(f".include {kit}")
     lines += [f".param {k}={v}" for k, v in params]
     return "\n".join(lines) + "\n" + rest + "\n"
-
-
-def run_deck(name, text, rundir, need_op=False):
-    """Write NAME.sp, run ngspice in batch, return the log's text; fail on an error, and
-    with need_op where ngspice fell back to a transient operating point (a deck that
-    linearises about it)."""
-    sp = rundir / f"{name}.sp"
-    log = rundir / f"{name}.log"
-    sp.write_text(text)
-    with open(log, "w") as fh:
-        p = subprocess.run(["ngspice", "-b", sp.name], cwd=rundir, stdout=fh,
-                           stderr=subprocess.STDOUT, timeout=1800)
-    out = log.read_text(errors="replace")
-    if p.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {p.returncode} (see {log})")
-    for line in out.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "fatal" in low or "simulation interrupted" in low:
-            raise BenchError(f"{name}: ngspice: {line.strip()} (see {log})")
-        if need_op and "transient op" in low:
-            raise BenchError(f"{name}: no DC operating point, ngspice fell back to a "
-                             f"transient one: {line.strip()} (see {log})")
-    return out
 
 
 def subckt_lines(text, name):
@@ -160,24 +112,6 @@ def read_netlist(netlist):
     if wl <= 0:
         raise BenchError("the core's netlist has no pair device with its gate on VGP")
     return ccs[0], wl
-
-
-def kit_subset(netlist, out, defined=""):
-    """The kit's standard cells (sky130_fd_sc_hd, and the sky130_ef_sc_hd decap and fill
-    cells) that NETLIST instantiates, written to OUT: ngspice reads only those. Cells that
-    the text DEFINED already holds as subcircuits are left out."""
-    kitdir = Path(env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice"
-    used = set(re.findall(r"(sky130_[fe][df]_sc_hd__\w+)\s*$", Path(netlist).read_text(), re.M))
-    blocks = {}
-    for f in sorted(kitdir.glob("*.spice")):
-        for mm in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", f.read_text(), re.M | re.S | re.I):
-            blocks.setdefault(mm.group(1), mm.group(0))
-    missing = sorted(used - set(blocks))
-    if not used or missing:
-        raise BenchError(f"{netlist}: kit cells not in {kitdir}: {missing or 'none used'}")
-    have = set(re.findall(r"^\.subckt\s+(\S+)", defined, re.M | re.I))
-    out.write_text("\n".join(blocks[c] for c in sorted(used - have)) + "\n")
-    return out
 
 
 def read_sar_cap():
@@ -231,10 +165,12 @@ def main():
     seq_cells = ROOT / "spice/seq_cells.spice"
     if not seq_cells.is_file():
         raise BenchError("spice/seq_cells.spice is missing (the sequencer's kit cells)")
-    kit_cells = kit_subset(seq_cells, rundir / "kit_cells.spice")
+    seq_text = seq_cells.read_text()
+    kit_seq = kit_cells(seq_text, rundir / "kit_cells.spice", need_some=True)
     # the ipd deck holds the sequencer's cells too (XSEQC): the kit cells that the
     # sign-off's netlist does not carry already
-    kit_more = kit_subset(seq_cells, rundir / "kit_cells_ipd.spice", Path(netlist).read_text())
+    kit_more = kit_cells(seq_text, rundir / "kit_cells_ipd.spice", Path(netlist).read_text(),
+                         need_some=True)
     (wcc, lcc), wl_pair = read_netlist(netlist)
     wcs, lcs = read_sar_cap()
     decks = {
@@ -243,7 +179,7 @@ def main():
         "idd": deck_text("benches/idd.sp", header, netlist),
         "ipd": deck_text("benches/ipd.sp", header, netlist, kit=kit_more),
         "seq": deck_text("benches/model_seq.sp", header, netlist, netlist_too=False)
-               .replace("$KIT_CELLS", str(kit_cells)),
+               .replace("$KIT_CELLS", str(kit_seq)),
         "loops_g1": deck_text("benches/loops_g1.sp", header, netlist),
         "settle_g1": deck_text("benches/settle_g1.sp", header, netlist),
     }
