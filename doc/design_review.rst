@@ -299,13 +299,13 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - With CMSEL = 1 in power-down the reference input would float up to VREF12 and lift
        the bias replica's source across off devices.
      - minor
-     - CMSEL gated with the enable in cmref (CSI = CMSEL AND EN, kit inverter and NOR2): in
-       power-down the pin path is on and the string's foot is off whatever CMSEL is.
+     - CMSEL gated with the enable in cmref (CSI = CMSEL AND EN, two kit NOR3 with ENB on
+       two inputs each): in power-down the pin path is on and the string's foot is off
+       whatever CMSEL is, and no CMSEL level leaves a lone off PMOS.
      - Row ipd_cmref (ipd_cmref bench, ff, 125 C): the power-down current with CMSEL = 1
-       less that with CMSEL = 0, at most 5 nA; 1.73 nA, the CMSEL pin's own kit-cell
-       leakage at its other level (VREF12 2.29 nA and VOCMI 0.900 V in both states). The
-       exact "no higher" is not met by that leakage; listed in signoff/pending. Row
-       wake_cmref (wake with CMSEL = 1 at code 8).
+       less that with CMSEL = 0, at most 0 (no higher): -0.022 nA (`signoff sim
+       signoff/alder_drive.toml ipd_cmref --corner ff_cold`, 2026-12-23; VREF12 2.29 nA and
+       VOCMI 0.900 V in both states). Row wake_cmref (wake with CMSEL = 1 at code 8).
    * - Second review, case 1
      - Both outputs at VSS: Rf holds the summing nodes low, pair and tails collapse, the
        bias stays healthy.

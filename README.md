@@ -119,8 +119,8 @@ The two modes (the same run; rows of the project's own, every corner):
   transistors' settling, noise into the SAR 163..204 uV rms.
 - Trimmed CM reference (CMSEL high, TRIM3..TRIM0): the trim search leaves the output CM
   within 1.68..1.87 mV of 0.900 V for VREF12 = 1.176, 1.200 and 1.224 V, steps 3.77..3.92 mV
-  (nominal), wake with CMSEL high 138..439 ns, power-down current 1.73 nA higher with
-  CMSEL high (the pin's own kit-cell leakage; signoff/pending). Under mismatch (20 samples
+  (nominal), wake with CMSEL high 138..439 ns, power-down current with CMSEL high no
+  higher than with it low (0.022 nA lower at ff, 125 C). Under mismatch (20 samples
   at tt) every sample trims within 1.78 mV, but each has a step over 4 mV (up to 4.48 mV;
   signoff/pending).
 

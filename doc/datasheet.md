@@ -306,6 +306,8 @@ run named above the results).
 - **Trim steps under mismatch:** 3.77..3.92 mV on the nominal table, but in each of 20
   mismatch samples at tt one step exceeds 4 mV (up to 4.48 mV); every sample still trims
   within 1.78 mV of 0.900 V.
-- **Power-down current with CMSEL high:** 1.73 nA above that with CMSEL low at ff, 125 C,
-  the CMSEL pin's own kit-inverter leakage at its other level; the string, VREF12 and the
-  reference node are the same in both states.
+- **Power-down current with CMSEL high:** no higher than with CMSEL low: 0.022 nA lower at
+  ff, 1.98 V, 125 C (`signoff sim signoff/alder_drive.toml ipd_cmref --corner ff_cold`,
+  2026-12-23). CMSEL enters a NOR3 whose other two inputs are ENB, so in power-down its
+  output is held low behind off PMOS in series at either CMSEL level; the string, VREF12
+  and the reference node are the same in both states.
