@@ -450,3 +450,26 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    pin (a scratch copy) the same run passed (1.748 mV at ff_cold). Fix: Cf1 held at cmfb's
    sense midpoint VCMS, which follows the output CM: no CM charge flows; trim passes at
    ff_cold (1.748 mV) and ss_hot (1.677 mV), pm_cm 64.8 and pm_dm_g1 61.6 deg at ff_cold.
+82. **Power-down current 1.73 nA higher with CMSEL high** (ipd_cmref, ff_cold at 125 C,
+   2026-12-23: 3.0759 against 3.0742 uA). Cause: CMSEL entered a kit inverter and then a
+   NOR2 with ENB; with CMSEL high the inverter's hvt PMOS and one PMOS of the NOR2 each
+   stood off alone (about 0.9 nA each at ff, 125 C), with CMSEL low the NOR2's two PMOS
+   were off in series and the inverter's NMOS off (0.26 nA in all). Scratch deck of the
+   gating cells alone at ff, 1.98 V, 125 C: inverter + NOR2 2.00 / 0.26 nA (CMSEL high /
+   low), NOR2 of CMSEL and ENB twice 1.10 / 2.00, NAND2 with EN 1.03 / 0.96, NAND3 0.96 /
+   0.95, NOR3 with ENB on two inputs, twice, 0.18 / 0.20 nA. Fix: the NOR3 pair; ipd_cmref
+   -0.022 nA, and its row judges "no higher" (max 0).
+83. **CI's whole run took 49 min 52 s** (`bash .ci/run`, fresh clone, 364 CPU-min,
+   2026-12-23) against the 30 minutes allowed. Cause: decks with steps far finer than their
+   figures need, run at four corners and, for the self-test, in 40 mismatch samples: the
+   self-test at a 0.5 ns step over 23.5 us (157 s at tt), gain over 150 us for one 10 kHz
+   period (504 s under load), HD3 over 5 periods at reltol 1e-5 (394 s at ss_hot), ipd
+   at 0.5 ns over a static state (126 s with the sequencer's cells). Timings and figures
+   at tt unless named, `signoff sim`, scratch clone: self-test at 5 ns 59 s, err_pct the
+   same to 5 digits at tt and ss_cold (2, 10 and 20 ns gave the same figures: the 10 MHz
+   clock's edges then set the step); gain over 5..65 us of a sine started at 54 deg (crest
+   and trough inside) 179 s, 1.9953 as before; HD3 over 2 periods, one read, -77.309
+   against -77.308 dBc at ss_hot, 142 s; settle at 0.2 ns 46 s, within 0.02 ns at tt and
+   ff_cold; main at 1 ns 100 s, err 0.229 against 0.233% (2 ns gave 0.223%: the held
+   sample moves with the step at the switch's opening, so 1 ns); ipd at 5 ns 39 s, 3.0936
+   against 3.0933 uA. Fix: those steps and spans.
