@@ -399,7 +399,8 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - hd3_g1 at ss_hot is -80.47 dBc against the project's -80 dBc margin row: met by a
        hair (``signoff sim signoff/alder_drive.toml hd3_g1 --corner ss_hot``, 2026-12-23),
        as gain 2's -77.2 dBc there misses it; the top crest's VSD on the output PMOS at
-       1.62 V, 125 C sets both.
+       1.62 V, 125 C sets both. Not a numerical floor: at gain 2's tolerances (reltol 1e-5,
+       5 ns step) the same deck gives -80.468 dBc (scratch copy, ss_hot, 2026-12-23).
      - minor
      - Open, with hd3_margin (signoff/pending): the same output stage serves both ranges.
      - Rows hd3_g1 and hd3_g1_margin at every corner (CI); hd3_g1 at the five crossings
