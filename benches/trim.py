@@ -60,7 +60,8 @@ SETTLED_MV = 0.2
 # the transient's steps against the operating point's: the string sees only VREF12, so the
 # same sample gives the same steps, within a microvolt (the solutions' tolerance shifts a
 # whole table by up to 0.1 mV, but not its steps); another draw of the units moves each
-# step by 0.13 mV sigma (3.5% of a step)
+# step by 0.024 mV sigma (two draws of a step array's 0.44%), so that some of a table's
+# 15 steps move by more than 0.02 mV
 SAME_SAMPLE_MV = 0.02
 
 

@@ -6,36 +6,39 @@
 * (CMSEL = 1). VOCMI feeds only MOS gates (cmfb's error-amplifier input and bias's VCAS
 * replica), so no switch carries DC current and no Ron adds an error.
 *
-* String: 320 identical units U (res_high_po_0p35 l=1: 1.96 kohm tt, 1.71 ff_cold,
+* String: 312 identical units U (res_high_po_0p69 l=3: 1.94 kohm tt, 1.65 ff_cold,
 * 2.12 ss_cold; only identical units ratio over the res corners, since the heads do not
-* follow them) from the foot F to VREF12. Tap Tc sits 232 + c units above the foot, so
-* T8 = 240/320 = 3/4 of VREF12 = 0.900 V at 1.200 V, and a step is VREF12/320 = 3.75 mV
-* (3.68 at 1.176 V, 3.83 at 1.224 V): the nominal step leaves 4.5 sigma of the step's
+* follow them) from the foot F to VREF12. Tap Tc sits 226 + c units above the foot, so
+* T8 = 234/312 = 3/4 of VREF12 = 0.900 V at 1.200 V, and a step is VREF12/312 = 3.85 mV
+* (3.77 at 1.176 V, 3.92 at 1.224 V): the nominal step leaves 4.5 sigma of the step's
 * mismatch (below) under 4 mV at VREF12 = 1.224 V, so the half-step error stays under 2 mV
-* in every sample. Range from code 8: -8 steps (-30.0 mV, -30.6 at VREF12 = 1.224 V),
-* +7 steps (+26.3 mV, +25.7 at 1.176 V), for VREF12 +-2% (+-18 mV at the tap), the CM
+* in every sample. Range from code 8: -8 steps (-30.8 mV, -31.4 at VREF12 = 1.224 V),
+* +7 steps (+26.9 mV, +26.4 at 1.176 V), for VREF12 +-2% (+-18 mV at the tap), the CM
 * error amplifier's offset as the plan puts it (2.7 mV sigma at the output CM, 8.1 mV at
 * 3 sigma), the string's own mismatch and the CM loop's residual (2.4..3.0 mV at code 8
 * over the corners). The whole CM loop's offset is larger: 4.8 mV sigma (output CM less
-* tap 8, 20 samples at tt), every one of the 20 samples trimmed within 1.97 mV
+* tap 8, 20 samples at tt), every one of the 20 samples trimmed within 1.94 mV
 * (`signoff sim sweeps/mismatch.toml trim --corner tt`, 2026-12-23).
+* Unit: a 0p69 l=3 unit has the resistance of a 0p35 l=1 one in 1.9 times its footprint
+* and mismatches 2.0% with its head by the kit's model (head 7.6% of 0.41 kohm, body 1.4%
+* of 1.53 kohm) against 4.5%: the wider head carries less of the resistance and
+* mismatches less.
 * Steps: each step is an array S of 16 U (4 rows in series of 4 in parallel), one U of
 * resistance, so the ratio holds over the res corners, and 16 U of area, so a quarter of
-* a unit's mismatch. A unit mismatches 4.5% with its head by the kit's model (head 10.6%
-* of 0.72 kohm, body 3.5% of 1.24 kohm), 4.2% as simulated; S 1.0% as simulated (20
-* samples at tt, 300 steps: 3.56..3.93 mV over the three tables), every step positive
-* by about 100 sigma. The foot and head units need no such area: their mismatch only
-* moves tap 8 (1.1 mV sigma), which the trim takes up.
-* String current: 320 U = 627 kohm tt, 546 kohm ff_cold: 1.95 uA tt, 2.24 uA at
+* a unit's mismatch: S 0.44% as simulated (20 samples at tt, 300 steps: 3.72..3.97 mV
+* over the three tables), every step positive by about 200 sigma. The foot and head
+* units need no such area: their mismatch only moves tap 8 (0.6 mV sigma), which the
+* trim takes up.
+* String current: 312 U = 605 kohm tt, 515 kohm ff_cold: 2.0 uA tt, 2.38 uA at
 * VREF12 = 1.224 V on ff_cold, under the 10 uA allowed, and only while enabled with
 * CMSEL = 1 (foot).
-* Settling at wake: tap Thevenin 320 U x 3/16 = 118 kohm tt (127 ss_cold), the tree's four
+* Settling at wake: tap Thevenin 312 U x 3/16 = 113 kohm tt (124 ss_cold), the tree's four
 * switches 4 x 12 kohm at ss_cold and the CMSEL switch 6 kohm, into about 0.15 pF (cmfb's
 * 2/4 input, bias's 20/0.5 replica, 300 um of wire) and the string's own capacitance
-* (the S arrays at the taps): tau 43 ns tt, 52 ns ss_hot (cmref alone into 0.15 pF). In
+* (the S arrays at the taps): tau 50 ns tt, 63 ns ss_hot (cmref alone into 0.15 pF). In
 * power-down the taps float to VREF12 while VOCMI holds the pin; at wake only the tree's
 * few fF of internal nodes share charge with VOCMI, which then follows the CM loop's own
-* wake: within 0.1 mV of its final value 556..685 ns after EN in the whole driver (the
+* wake: within 0.1 mV of its final value 563..690 ns after EN in the whole driver (the
 * wake_cmref deck at tt, ss_hot, ff_cold, ss_cold), inside the wake time.
 *
 * Enable and power-down (R28): CSI = CMSEL AND EN, CSB its inverse. In power-down (EN
@@ -107,8 +110,8 @@ XD1 C1 T3B TS VDD cr_sw
 * foot switch nfet_01v8 4/0.15, gate CSI: about 0.4 kohm at ss_cold, 0.2 U, which lifts
 * the taps by 0.05 U (0.2 mV) and moves no step
 XFOOT F CSI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* string: 232 U from the foot to TP0 (29 blocks of 8), one S a step to TP15, 73 U from
-* TP15 to VREF12 (9 blocks of 8 and 1 U)
+* string: 226 U from the foot to TP0 (28 blocks of 8 and 2 U), one S a step to TP15,
+* 71 U from TP15 to VREF12 (8 blocks of 8 and 7 U)
 XL1 F L1 VSS cr_u8
 XL2 L1 L2 VSS cr_u8
 XL3 L2 L3 VSS cr_u8
@@ -137,7 +140,8 @@ XL25 L24 L25 VSS cr_u8
 XL26 L25 L26 VSS cr_u8
 XL27 L26 L27 VSS cr_u8
 XL28 L27 L28 VSS cr_u8
-XL29 L28 TP0 VSS cr_u8
+XL29 L28 L29 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XL30 L29 TP0 VSS sky130_fd_pr__res_high_po_0p69 l=3
 XS1 TP0 TP1 VSS cr_s4
 XS2 TP1 TP2 VSS cr_s4
 XS3 TP2 TP3 VSS cr_s4
@@ -161,8 +165,13 @@ XH5 H4 H5 VSS cr_u8
 XH6 H5 H6 VSS cr_u8
 XH7 H6 H7 VSS cr_u8
 XH8 H7 H8 VSS cr_u8
-XH9 H8 H9 VSS cr_u8
-XH10 H9 VREF12 VSS sky130_fd_pr__res_high_po_0p35 l=1
+XH9 H8 H9 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XH10 H9 H10 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XH11 H10 H11 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XH12 H11 H12 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XH13 H12 H13 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XH14 H13 H14 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XH15 H14 VREF12 VSS sky130_fd_pr__res_high_po_0p69 l=3
 .ends cmref
 
 * tree switch: pfet_01v8_lvt 2/0.35, well at VDD; carries only gate charge
@@ -172,33 +181,33 @@ XP A G B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * eight string units in series
 .subckt cr_u8 A B VSS
-XR1 A M1 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR2 M1 M2 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR3 M2 M3 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR4 M3 M4 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR5 M4 M5 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR6 M5 M6 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR7 M6 M7 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR8 M7 B VSS sky130_fd_pr__res_high_po_0p35 l=1
+XR1 A M1 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR2 M1 M2 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR3 M2 M3 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR4 M3 M4 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR5 M4 M5 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR6 M5 M6 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR7 M6 M7 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR8 M7 B VSS sky130_fd_pr__res_high_po_0p69 l=3
 .ends cr_u8
 
 * step array S: 4 rows in series of 4 U in parallel, one U of resistance (the units'
 * ratio holds over the res corners) and 16 U of area: a quarter of a unit's mismatch
 .subckt cr_s4 A B VSS
-XR1a A R1 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR1b A R1 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR1c A R1 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR1d A R1 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR2a R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR2b R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR2c R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR2d R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR3a R2 R3 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR3b R2 R3 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR3c R2 R3 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR3d R2 R3 VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR4a R3 B VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR4b R3 B VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR4c R3 B VSS sky130_fd_pr__res_high_po_0p35 l=1
-XR4d R3 B VSS sky130_fd_pr__res_high_po_0p35 l=1
+XR1a A R1 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR1b A R1 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR1c A R1 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR1d A R1 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR2a R1 R2 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR2b R1 R2 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR2c R1 R2 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR2d R1 R2 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR3a R2 R3 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR3b R2 R3 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR3c R2 R3 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR3d R2 R3 VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR4a R3 B VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR4b R3 B VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR4c R3 B VSS sky130_fd_pr__res_high_po_0p69 l=3
+XR4d R3 B VSS sky130_fd_pr__res_high_po_0p69 l=3
 .ends cr_s4
