@@ -303,9 +303,6 @@ run named above the results).
   taken early after a short wake would read it (design review R23).
 - **Kit standard cells** carry no junction areas in the kit's SPICE; the sequencer's
   leakage is about 3% low for it (a side deck with W x 0.29 um per side, ff, 125 C).
-- **Trim steps under mismatch:** 3.77..3.92 mV on the nominal table, but in each of 20
-  mismatch samples at tt one step exceeds 4 mV (up to 4.48 mV); every sample still trims
-  within 1.78 mV of 0.900 V.
 - **Power-down current with CMSEL high:** no higher than with CMSEL low: 0.022 nA lower at
   ff, 1.98 V, 125 C (`signoff sim signoff/alder_drive.toml ipd_cmref --corner ff_cold`,
   2026-12-23). CMSEL enters a NOR3 whose other two inputs are ENB, so in power-down its

@@ -473,3 +473,24 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    ff_cold; main at 1 ns 100 s, err 0.229 against 0.233% (2 ns gave 0.223%: the held
    sample moves with the step at the switch's opening, so 1 ns); ipd at 5 ns 39 s, 3.0936
    against 3.0933 uA. Fix: those steps and spans.
+84. **Trim steps under mismatch with 4 x 4 step arrays, 320 units** (`signoff sim
+   sweeps/mismatch.toml trim --corner tt -j 3`, 2026-12-23). The same run on the former
+   string gave steps of 3.324..4.325 mV (the largest over 4 mV in every sample), a step
+   spread of 4.2% as simulated (4.5% by the kit's model: head 10.6% of 0.72 kohm, body 3.5%
+   of 1.24 kohm), not the 6.6% of note 76. Each of the 15 steps an array of 16
+   res_high_po_0p35 l=1 units, one unit of resistance (the ratio holds over the res
+   corners), taps at 232 + c units, a 3.75 mV step: spread 1.01%, steps 3.562..3.928 mV,
+   every sample within 1.969 mV; nominal trim 1.28..1.60 mV, steps 3.673..3.824 mV, wake_cmref
+   138..440 ns. But the range above code 8 fell to 25.7 mV at VREF12 = 1.176 V (from 26.4),
+   and with steps of 4 mV at most 7 steps reach 26.9 mV at the most. Superseded by 85.
+85. **The same at the full range: 312 units of res_high_po_0p69 l=3 with 4 x 4 arrays.** The
+   wider unit has the 0p35 l=1 unit's 1.94 kohm in 1.9 times its area and a 2.0% spread by
+   the model (its head carries less of the resistance). Step spread 0.44%, steps
+   3.723..3.966 mV, every sample within 1.938 mV; nominal trim 1.69..1.90 mV, steps
+   3.767..3.922 mV, wake_cmref 138..443 ns (ss_hot +12 ns from the arrays' capacitance);
+   ipd_cmref unchanged; the string 1644 -> 5481 um2. Adopted. A 3 x 3 array of the same
+   unit also met (spread 0.59%, 3.706..3.980 mV, 4409 um2) but leaves 3.4 sigma under 4 mV,
+   so about one redraw in ten would fail: not adopted.
+   Still open by analysis: the CM loop's own offset (output CM less tap 8) is 4.8 mV sigma
+   at tt; +3 sigma at VREF12 = 1.176 V would ask about 31.6 mV above code 8 less the 3 mV
+   allowed, which 7 steps of at most 4 mV cannot give: about 2.3 sigma is covered.
