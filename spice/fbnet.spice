@@ -12,10 +12,25 @@
 * switch, Ron_r = 2 Ron the replica (half of S_n's width, same gate drive, same 0.9 V node).
 .subckt fbnet VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN GSI GSB VCM
 * Rin = 2 units (4.24 kohm tt): Rs + Rin = 4.44 kohm, 8.6 nV/rtHz of thermal noise a side.
+* Each side is four series pairs of parallel units (8 units, the same 2 U): four times the
+* area halves Rin's mismatch (0.53% -> 0.27% a side), the largest resistor term of the
+* self-test's error, where Rin is the one path not shared with the test paths.
 XRI1 INP RI1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRI2 RI1 RIP VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRI3 INN RI3 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRI4 RI3 RIN VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI2 INP RI1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI3 RI1 RI2 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI4 RI1 RI2 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI5 RI2 RI3 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI6 RI2 RI3 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI7 RI3 RIP VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI8 RI3 RIP VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI11 INN RI11 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI12 INN RI11 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI13 RI11 RI12 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI14 RI11 RI12 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI15 RI12 RI13 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI16 RI12 RI13 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI17 RI13 RIN VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRI18 RI13 RIN VSS sky130_fd_pr__res_high_po_1p41 l=8
 * Rin1, the gain-1 path (the plan, section 7.1), 4 units + 6 in parallel (4.167 units):
 * gain 1 = (Rf + 2 Ron) / (Rs + Rin1 + Ron) (1 - 1/T) keeps the switch residue Ron/Rf
 * (1.3..2.2% over the corners) and the loop gain's 1/T (about 1% at beta 1/2); Rin1 sits
