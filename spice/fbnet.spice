@@ -35,27 +35,53 @@ XRI18 RI13 RIN VSS sky130_fd_pr__res_high_po_1p41 l=8
 * gain 1 = (Rf + 2 Ron) / (Rs + Rin1 + Ron) (1 - 1/T) keeps the switch residue Ron/Rf
 * (1.3..2.2% over the corners) and the loop gain's 1/T (about 1% at beta 1/2); Rin1 sits
 * that far under Rf - Rs, which centres gain 1 at 0.996..1.010 over the four corners by
-* this arithmetic (U 1780..2524 ohm, Ron 100..207 ohm, Rs 200 ohm).
+* this arithmetic (U 1780..2524 ohm, Ron 100..207 ohm, Rs 200 ohm). The 4 units are eight
+* series pairs of parallel units, four times the area, as Rin's: Rin1 is the gain-1
+* self-test's one path not shared with the test paths.
 XRJ1 INP RJ1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJ2 RJ1 RJ2 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJ3 RJ2 RJ3 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJ4 RJ3 RJ4 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJP0 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJP1 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJP2 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJP3 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJP4 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJP5 RJ4 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJ11 INN RJ11 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJ12 RJ11 RJ12 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJ13 RJ12 RJ13 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJ14 RJ13 RJ14 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJQ0 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJQ1 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJQ2 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJQ3 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJQ4 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XRJQ5 RJ14 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ2 INP RJ1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ3 RJ1 RJ2 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ4 RJ1 RJ2 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ5 RJ2 RJ3 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ6 RJ2 RJ3 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ7 RJ3 RJ4 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ8 RJ3 RJ4 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ9 RJ4 RJ5 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ10 RJ4 RJ5 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ11 RJ5 RJ6 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ12 RJ5 RJ6 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ13 RJ6 RJ7 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ14 RJ6 RJ7 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ15 RJ7 RJ8 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ16 RJ7 RJ8 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP0 RJ8 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP1 RJ8 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP2 RJ8 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP3 RJ8 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP4 RJ8 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJP5 RJ8 RIP1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ21 INN RJ21 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ22 INN RJ21 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ23 RJ21 RJ22 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ24 RJ21 RJ22 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ25 RJ22 RJ23 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ26 RJ22 RJ23 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ27 RJ23 RJ24 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ28 RJ23 RJ24 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ29 RJ24 RJ25 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ30 RJ24 RJ25 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ31 RJ25 RJ26 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ32 RJ25 RJ26 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ33 RJ26 RJ27 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ34 RJ26 RJ27 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ35 RJ27 RJ28 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJ36 RJ27 RJ28 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ0 RJ28 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ1 RJ28 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ2 RJ28 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ3 RJ28 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ4 RJ28 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XRJQ5 RJ28 RIN1 VSS sky130_fd_pr__res_high_po_1p41 l=8
 * Rf = 4 units + 4 in parallel (4.25 units, 9.01 kohm tt).
 * OUTN -> VGP side
 XRF1 OUTN RFA1 VSS sky130_fd_pr__res_high_po_1p41 l=8

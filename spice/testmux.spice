@@ -35,8 +35,10 @@
 *   T31: Thevenin 8 U (31/48)(17/48) = 1.829 U, series U/4:      2.079 U + Ron(select)
 * The paths are centred on the corner spread of Rs against U: test against normal gain
 * 0.08% tt, 0.78 ss_hot, 0.78 ff_cold, 0.59 ss_cold (selftest bench). Loaded by the path current (27 uA) the taps sit at 0.97 V (T41) and 0.88 V
-* (T31). Mismatch, sigma of the test-against-normal gain (seeded, 300 draws, tt): tap paths
-* 0.11%, applied input 0.12%, fbnet's Rin 0.36%.
+* (T31). Mismatch, sigma of each phase's test-against-normal gain (20 fixed-seed samples at
+* ss_cold, each term from the sample's drawn resistor values): strings 0.15%, series units
+* 0.09%, fbnet's Rin 0.17% (four series pairs of parallel units a side); the input offset
+* adds 0.31%, with one sign in both phases, where the gain terms take opposite signs.
 *
 * SHORT (R17): both summing nodes from ONE 0.900 V node, tap T36 of the plus-side string,
 * each through its own select (a copy of S_n) and 2 U: the two paths carry equal and
@@ -256,10 +258,17 @@ XR2 M N VSS sky130_fd_pr__res_high_po_1p41 l=8
 XU12 N B VSS tm_u12
 .ends tm_ser36s
 * Rin1 - Rin = 2 U + U/6, the same units in the same arrangement as fbnet's Rin1 beyond its
-* first two units: a change of Rin1 by whole units is a change of whole units here
+* first two units (each U two series pairs of parallel units, four times the area): a change of
+* Rin1 by whole units is a change of whole units here
 .subckt tm_d1 A B VSS
 XR1 A M1 VSS sky130_fd_pr__res_high_po_1p41 l=8
-XR2 M1 M2 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR2 A M1 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR3 M1 M3 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR4 M1 M3 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR5 M3 M4 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR6 M3 M4 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR7 M4 M2 VSS sky130_fd_pr__res_high_po_1p41 l=8
+XR8 M4 M2 VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRP0 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRP1 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRP2 M2 B VSS sky130_fd_pr__res_high_po_1p41 l=8
