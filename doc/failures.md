@@ -494,3 +494,26 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    Still open by analysis: the CM loop's own offset (output CM less tap 8) is 4.8 mV sigma
    at tt; +3 sigma at VREF12 = 1.176 V would ask about 31.6 mV above code 8 less the 3 mV
    allowed, which 7 steps of at most 4 mV cannot give: about 2.3 sigma is covered.
+86. **Self-test yield at ss_cold without margin: Rin's mismatch** (`signoff sim
+   signoff/alder_drive.toml selftest --corner ss_cold --samples 20`, 2026-12-23, before the
+   cmref step arrays): worst 1.737%, mean 0.705%, sigma 0.389%, mean + 3 sigma 1.87% (tt
+   1.245%, 1.47%). The pending record's 2.053% sample was a draw that no longer exists:
+   any change of the instance list after the core redraws fbnet's and testmux's samples.
+   Terms per sample from its drawn resistor values (an ideal-amplifier model of the paths
+   with the measured shorted output as the offset, within 0.04% sigma of the bench), sigma
+   a phase: Rin 0.355%, the input offset 0.32%, strings 0.15..0.17%, series units
+   0.08..0.10%, the rest 0.04%; systematic -0.59%. The offset has one sign in both phases
+   and the gain terms opposite signs, so err is about |gain terms| + |offset|. The unit
+   U mismatches 0.75% with its heads, not the body's 0.61%. Fix: Rin as four series pairs
+   of parallel units a side (the same 2 U, four times the area): ss_cold worst 1.241%,
+   mean + 3 sigma 1.46%; tt 0.959%, 1.08%; C_sum +2.4 fF at ff_cold, model_settle 7.65 ->
+   8.33% there. Four times the area on the series units or the strings would buy 0.025%
+   and 0.07% (the latter for about 1,700 more units): not done.
+87. **The gain-1 self-test under mismatch at 2.07% mean + 3 sigma** (selftest_g1, ss_cold,
+   20 samples, after 86; worst 1.618%). Cause: Rin1 and testmux's tm_d1 still in single
+   units. Fix: both as series pairs of parallel units (the same resistance, so tm_d1 still
+   matches Rin1 by whole units): worst 1.277%, mean + 3 sigma 1.60%; gain 2 at ss_cold
+   1.339% and 1.48%, tt 0.984% and 1.10%; nominal self-test figures unchanged to 5 digits.
+88. **A self-test decomposition by hand drew other mismatch values for the same seed**: an
+   ngspice deck run without signoff's start-up file (ngbehavior and the rest) is another
+   draw. Fix: copy the run folder's spice/.spiceinit beside the deck.
