@@ -69,7 +69,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("values", help="values.csv of the mismatch run")
     ap.add_argument("--run", required=True, help="the run that made the values (command, date)")
-    ap.add_argument("--min-rows", default="pm_dm,pm_cm,pm_bias",
+    ap.add_argument("--min-rows", default="pm_dm,pm_cm,pm_bias,cm_trim_step_min",
                     help="rows whose worst is the least value (lower limits)")
     ap.add_argument("--list", default="cm_trim_err",
                     help="rows whose every sample is also listed, in sample order")

@@ -19,7 +19,7 @@ sample standard deviation).
 | selftest_zero_g1 | tt | 20 | 2.373 | 0.9821 | 0.714 | mV |
 | selftest_zero_g1 | ss_cold | 20 | 2.362 | 0.9876 | 0.701 | mV |
 | cm_trim_err | tt | 20 | 1.937 | 1.607 | 0.206 | mV |
-| cm_trim_step_min | tt | 20 | 3.75 | 3.738 | 0.00868 | mV |
+| cm_trim_step_min | tt | 20 | 3.723 | 3.738 | 0.00868 | mV |
 | cm_trim_step_max | tt | 20 | 3.966 | 3.95 | 0.0109 | mV |
 
 cm_trim_err at tt, each sample (mV, samples 1..20):
