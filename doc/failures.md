@@ -517,3 +517,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 88. **A self-test decomposition by hand drew other mismatch values for the same seed**: an
    ngspice deck run without signoff's start-up file (ngbehavior and the rest) is another
    draw. Fix: copy the run folder's spice/.spiceinit beside the deck.
+89. **The crossings sweep failed for want of HD3** (`make crossings`, 2026-12-23: "record
+   spans 2.0000 periods, fewer than 4" at all five crossings). Cause: the sweep's own hd3
+   bench entry kept its post's 4 periods when the deck was cut to 2 periods (note 83).
+   Fix: its post reads one period, as the configuration's; the hd3 bench at the five
+   crossings then met (-72.096 dBc at ff_hot_lv).
