@@ -275,9 +275,12 @@ a figure is judged wrongly), minor (a budget or a second-order error).
      - serious
      - \|systematic\| + 3 sigma <= 2%: offset 0.95 mV sigma against the 1.25 mV target
        (row offset_margin), Rin in units of four times the former area, tap paths and
-       strings in the same unit. The systematic target of 0.3% is not met: 0.08% tt, 0.78
-       ss_hot, 0.78 ff_cold, 0.59 ss_cold, since the bench's fixed 200 ohm Rs (4.5% of
-       Rs + Rin) follows no kit device; three recorded attempts (design failures, 54).
+       strings in the same unit, then Rin and Rin1 as arrays of four times that area again
+       (Rin's mismatch was the largest term, design failures, 86, 87): every one of 40
+       samples within 1.29%, mean + 3 sigma 1.55% at ss_cold (`bash .ci/run`, 2026-12-23).
+       The systematic target of 0.3% is not met: 0.08% tt, 0.78 ss_hot, 0.79 ff_cold, 0.59
+       ss_cold, since the bench's fixed 200 ohm Rs (4.5% of Rs + Rin) follows no kit
+       device; three recorded attempts (design failures, 54).
      - Rows offset_margin, selftest_gain_mc, selftest_zero_mc; the systematic part listed
        in signoff/pending (selftest_systematic).
    * - R27
@@ -288,12 +291,12 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        operating point at code 8, the tap table in the decoder's order, a transient at the
        chosen code, for VREF12 = 1.176, 1.200 and 1.224 V. The whole CM loop's offset was
        9.3 mV sigma, not 2.7 (five of 20 samples out of range): cmfb's mirror load went from
-       1.5/1 to 3/2, 5.2 mV sigma (design failures, 75). Steps 3.77..3.92 mV nominal; under
-       mismatch the largest step of a sample exceeds 4 mV (design failures, 76; listed in
-       signoff/pending).
+       1.5/1 to 3/2, 5.2 mV sigma (design failures, 75). Steps 3.77..3.92 mV nominal, and
+       3.72..3.97 mV in every one of 20 mismatch samples with each step an array of 16
+       units (design failures, 84, 85).
      - Rows cm_trim_err, cm_trim_step_min and cm_trim_step_max (trim) at every corner;
-       the trim search over 20 mismatch samples at tt in ``make mismatch``
-       (doc/mismatch.md); planted fault circuit_trim_bit_order (TRIM0 and TRIM1 swapped in
+       the trim search over 20 mismatch samples at tt in ``make mismatch``, its error and
+       steps judged in every sample (doc/mismatch.md); planted fault circuit_trim_bit_order (TRIM0 and TRIM1 swapped in
        the decoder: step min -3.92 mV at tt).
    * - R28
      - With CMSEL = 1 in power-down the reference input would float up to VREF12 and lift
@@ -433,3 +436,22 @@ a figure is judged wrongly), minor (a budget or a second-order error).
        tracks C_sum (a MOS capacitor of the pair's kind) is not tried yet.
      - Rows pm_dm_g1 and pm_cm at every corner (CI) and at the five crossings (``make
        crossings``, doc/crossings.md).
+   * - Own review (CI's time)
+     - CI's whole run took 49 min 52 s against the 30 minutes allowed: decks ran at steps
+       and over spans far beyond what their figures need (design failures, 83).
+     - minor
+     - Each deck's step and span cut with its figure compared before and after at the
+       corner that binds it (self-test equal to 5 digits, gain 1.9953 both, HD3 -77.309
+       against -77.308 dBc, settle within 0.02 ns, main 0.229 against 0.233%, ipd within
+       0.01%); the crossings sweep's hd3 post then failed on the shorter record and was
+       mended (design failures, 89). CI's whole run 20 min 20 s (`bash .ci/run`, fresh
+       clone, 2026-12-23).
+     - The whole CI run (``bash .ci/run``), whose time the README states.
+   * - Own review (the CM reference)
+     - The cmref header gave the tap's settling as tau 27 ns and VOCMI within 0.1 mV in
+       150 ns; cmref alone gives 40 ns, and in the whole driver VOCMI follows the CM loop's
+       wake, 551..690 ns to 0.1 mV.
+     - minor
+     - Header corrected with the step arrays (tau 50 ns tt, 63 ns ss_hot); wake_cmref,
+       which judges the differential output, 138..443 ns.
+     - Row wake_cmref at every corner (CI).

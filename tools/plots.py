@@ -164,7 +164,7 @@ def hd3_plot(spec_dir, run, out, corner="ss_hot", f0=100e3, periods=1):
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     ax.set_title(f"Output spectrum at {corner}: 100 kHz, 1.2 Vpp differential, extracted core\n"
-                 f"(last {periods} periods) {run}", fontsize=9)
+                 f"(last {periods} period{'s' if periods != 1 else ''}) {run}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
     plt.close(fig)
