@@ -13,7 +13,7 @@
 .subckt fbnet VDD VSS INP INN RIP RIN RIP1 RIN1 VGP VGN OUTP OUTN GSI GSB VCM
 * Rin = 2 units (4.24 kohm tt): Rs + Rin = 4.44 kohm, 8.6 nV/rtHz of thermal noise a side.
 * Each side is four series pairs of parallel units (8 units, the same 2 U): four times the
-* area halves Rin's mismatch (0.53% -> 0.27% a side), the largest resistor term of the
+* area halves Rin's mismatch (0.27% a side, 0.53% in two units), the largest term of the
 * self-test's error, where Rin is the one path not shared with the test paths.
 XRI1 INP RI1 VSS sky130_fd_pr__res_high_po_1p41 l=8
 XRI2 INP RI1 VSS sky130_fd_pr__res_high_po_1p41 l=8

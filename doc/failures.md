@@ -522,3 +522,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
    bench entry kept its post's 4 periods when the deck was cut to 2 periods (note 83).
    Fix: its post reads one period, as the configuration's; the hd3 bench at the five
    crossings then met (-72.096 dBc at ff_hot_lv).
+90. **doc/mismatch.md gave the trim's least step as 3.75 mV, signoff's table 3.723 mV** (the
+   `make mismatch` run of 2026-12-23). Cause: tools/mismatch_table.py takes a row's worst
+   as its greatest unless the row is named a lower limit, and cm_trim_step_min, new in the
+   sweep, was not. Fix: cm_trim_step_min among the lower-limit rows; the table regenerated
+   from the same values.
